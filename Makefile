@@ -6,7 +6,7 @@ CONFIG  := signoff/thrift_rail.toml
 CORNER  ?= tt
 BENCHES := wake stb load reg iq pd pg bias psrr pgcmp
 
-.PHONY: all sequencer capacitor test signoff main $(BENCHES) clean
+.PHONY: all deps sequencer capacitor test signoff main $(BENCHES) clean
 
 all: sequencer capacitor
 
@@ -24,20 +24,24 @@ capacitor: cells/cout.spice
 cells/cout.spice: cells/cout.py
 	$(PYTHON) $<
 
+# Python packages of meas/ and the tests
+deps:
+	$(PYTHON) -m pip install -q numpy scipy pytest
+
 # ----------------------------------------------------------------------------
 # Checks
 # ----------------------------------------------------------------------------
-test:
+test: deps
 	$(PYTHON) -m pytest -q tests
 
 signoff: all
 	signoff run $(CONFIG)
 
 # whole circuit waking and regulating at the typical corner
-main: all
+main: all deps
 	signoff sim $(CONFIG) wake --corner tt
 
-$(BENCHES): all
+$(BENCHES): all deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 clean:

@@ -1,0 +1,65 @@
+# Design failures
+
+Each entry gives what failed, the cause and the fix. The newest entries are last.
+
+## 1. Bias start of 2.2 us at ss, -40 C
+
+The dead start of the bias took 2.2 us at ss_cold. The regular pfet_01v8 mirror needs about
+1.25 V of Vsg there, and the first kick path went through a diode-connected NMOS, so only about
+50 nA reached the core. The mirror was changed to pfet_01v8_lvt and the kick now pulls the PMOS
+gate directly.
+
+## 2. bias_ok high on a dead core during a VIN ramp at ff, 85 C
+
+The first start detector compared one copy of the core current with a smaller copy of the same
+current. Such a comparison ignores scale, so leakage looked like a running core and the kick
+never fired. The detector now compares the core copy with a pull-up current that does not come
+from the core.
+
+## 3. bias_ok rising on a dead core during a VIN ramp
+
+A long regular PMOS pull-up with its gate at VSS is sub-threshold below about 1.2 V of VIN and
+lost to the core's creeping leakage. The pull-up is now a pfet_01v8_lvt whose gate sits on the
+core's NMOS gate, so it is strong exactly while the core is dead.
+
+## 4. False bias start time of 9 us
+
+Trapezoidal integration rang from point to point on the branch currents of the 0 V meters, and
+the 5 % band was entered late. The bias testbench runs with Gear integration.
+
+## 5. bias_ok held high after bias_en fell
+
+bias_ok stayed high for about 100 ns after bias_en fell at ss_cold. A PMOS driven by the enable
+now clears the detector node.
+
+## 6. Kit sizes that abort ngspice
+
+Some device sizes abort the run with "Fatal: Pclm ... is not positive": pfet_01v8 at w=0.42 l=20
+(ss), pfet_01v8 at w=0.55 with l of 7.9 or 10 (ff), and pfet_01v8_lvt at w=0.55 with l of 8, 15 or
+20 (ff). These sizes are avoided. The longest pfet_01v8 is 20 um.
+
+## 7. Sequencer clocked twice on every clock edge
+
+With adc_bridge thresholds of 0.4 and 0.6 of VIN, each clock edge passed through the unknown
+state, and 0 to X and X to 1 are both rising edges in Verilog. Every flop moved twice an edge and
+bias_en rose one cycle early. The benches use one threshold at VIN/2 for every bridge.
+
+## 8. Enable synchroniser unknown after power-up
+
+With enable already low at time zero, Icarus under d_cosim saw no falling edge on the enable
+port, so the asynchronous reset never acted and the synchroniser stayed unknown. The flops now
+reset from a copy of the enable made by always_comb, which runs once at time zero.
+
+## 9. Gain margin of 7 dB at 2 mA with a large nulling resistor
+
+With Rz near 30 kohm the loop gain flattened above the zero, because the high-frequency crossing
+grows with gm_ea*Rz*gm_pass and gm_pass is large at 2 mA. The phase reached -180 degrees near
+12 MHz with only 7 dB of margin. Rz was cut to 13.4 kohm with Cc of 5 pF, which keeps 15 dB of gain
+margin at 2 mA and 55 degrees of phase margin at no load.
+
+## 10. AC operating point at zero supply
+
+The stb bench's AC analysis first linearised around ngspice's DC solution of the supply ramp at
+time zero, with VIN and every node at 0 V. The bench sources now carry a DC value for the AC
+operating point, and the bench stops with an error unless that point lies within 5 mV of the
+transient's pass gate voltage.
