@@ -1,4 +1,4 @@
-thrift-rail regulation: VIN 1.62, 1.8, 1.98 V against loads of 0, 1 and 2 mA
+thrift-rail regulation: VIN 1.62 V, the corner's supply and 1.98 V against loads of 0, 1 and 2 mA
 * ============================================================================
 * reg.sp: worst VOUT error over line and load
 * ============================================================================
@@ -6,8 +6,9 @@ thrift-rail regulation: VIN 1.62, 1.8, 1.98 V against loads of 0, 1 and 2 mA
 .include ../cells/thrift_rail.spice
 .param vdd=1.8
 
-* three supply plateaus of 30 us, each with three load plateaus of 10 us
-vsup  vsup 0 pwl(0 0 2u 1.62 32u 1.62 33u 1.8 62u 1.8 63u 1.98 95u 1.98)
+* three supply plateaus of 30 us (both ends of the range and the corner's own
+* supply), each with three load plateaus of 10 us
+vsup  vsup 0 pwl(0 0 2u 1.62 32u 1.62 33u {vdd} 62u {vdd} 63u 1.98 95u 1.98)
 rsup  vsup vin 0.2
 vrefs vrefs 0 0.6
 rref  vrefs vref 5k

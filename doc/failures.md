@@ -54,8 +54,9 @@ reset from a copy of the enable made by always_comb, which runs once at time zer
 
 With Rz near 30 kohm the loop gain flattened above the zero, because the high-frequency crossing
 grows with gm_ea*Rz*gm_pass and gm_pass is large at 2 mA. The phase reached -180 degrees near
-12 MHz with only 7 dB of margin. Rz was cut to 13.4 kohm with Cc of 5 pF, which keeps 15 dB of gain
-margin at 2 mA and 55 degrees of phase margin at no load.
+12 MHz with only 7 dB of margin. Rz was cut to 16 kohm with Cc of 5 pF. The stb bench then reads at
+least 13.2 dB of gain margin at 2 mA and at least 56.1 degrees of phase margin at no load, over the
+three corners.
 
 ## 10. AC operating point at zero supply
 
