@@ -19,9 +19,9 @@ xmi2n en en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=
 xmpr  ib   ib   vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * tail, 2.5x the reference (10 uA, 5 uA a side)
 xmpt  tail ib   vin vin sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* sink bias leg, 4 uA
+* sink bias leg, 4 uA, diode sized like the sinks
 xmpb1 vbn  ib   vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmnb1 vbn  vbn  vss vss sky130_fd_pr__nfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmnb1 vbn  vbn  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * NMOS cascode gate, 2 uA in a narrow diode so the fold nodes sit near 0.2 V
 xmpb2 vcn  ib   vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmnc  vcn  vcn  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -40,14 +40,16 @@ xmip  fr   inp  tail vin sky130_fd_pr__pfet_01v8_lvt w=20 l=6 nf=2 ad=2.8 as=5.6
 * Folded cascode
 * ----------------------------------------------------------------------------
 * sinks, 9 uA each: 5 uA from the pair and 4 uA for the output branches
-xmn1  fl   vbn  vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
-xmn2  fr   vbn  vss vss sky130_fd_pr__nfet_01v8 w=9 l=2 ad=2.61 as=2.61 pd=18.58 ps=18.58
+* 144 um^2 each, because their mismatch reaches the input at gm_sink/gm_pair
+xmn1  fl   vbn  vss vss sky130_fd_pr__nfet_01v8 w=18 l=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
+xmn2  fr   vbn  vss vss sky130_fd_pr__nfet_01v8 w=18 l=8 ad=5.22 as=5.22 pd=36.58 ps=36.58
 * NMOS cascodes, wide for a low gate drive and a low output floor
 xmn3  dl   vcn  fl  vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmn4  out  vcn  fr  vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* low-voltage cascode mirror on top, wide so the output rises to VIN - 0.2 V
-xmp3  pl   dl   vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmp4  pr   dl   vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+* low-voltage cascode mirror on top, 72 um^2 a device for matching; a larger
+* gate area brings the mirror pole down towards the loop's 10 MHz region
+xmp3  pl   dl   vin vin sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+xmp4  pr   dl   vin vin sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
 xmp5  dl   vcp  pl  vin sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp6  out  vcp  pr  vin sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 

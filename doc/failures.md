@@ -54,8 +54,8 @@ reset from a copy of the enable made by always_comb, which runs once at time zer
 
 With Rz near 30 kohm the loop gain flattened above the zero, because the high-frequency crossing
 grows with gm_ea*Rz*gm_pass and gm_pass is large at 2 mA. The phase reached -180 degrees near
-12 MHz with only 7 dB of margin. Rz was cut to 16 kohm with Cc of 5 pF. The stb bench then reads at
-least 13.2 dB of gain margin at 2 mA and at least 56.1 degrees of phase margin at no load, over the
+12 MHz with only 7 dB of margin. Rz was cut to 18.6 kohm with Cc of 5 pF. The stb bench then reads at
+least 13.8 dB of gain margin at 2 mA and at least 56.0 degrees of phase margin at no load, over the
 three corners.
 
 ## 10. AC operating point at zero supply
@@ -64,3 +64,10 @@ The stb bench's AC analysis first linearised around ngspice's DC solution of the
 time zero, with VIN and every node at 0 V. The bench sources now carry a DC value for the AC
 operating point, and the bench stops with an error unless that point lies within 5 mV of the
 transient's pass gate voltage.
+
+## 11. Amplifier offset of 4.4 mV sigma
+
+The first reg mismatch run gave a VOUT sigma of 8.8 mV, twice the budget's share. The folded
+cascode's NMOS sinks (18 um^2) and top mirror (16 um^2) were too small, because their mismatch
+reaches the input scaled by their gm over the pair's. The sinks went to w=18 l=8 and the mirror to
+w=12 l=6, which brought the VOUT sigma to 3.2 mV over the 20 seeds.
