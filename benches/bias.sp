@@ -6,6 +6,8 @@ bias start-up from a dead start and from a VIN ramp
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/bias.spice
+.include ../cells/ea.spice
+.include ../cells/pgcmp.spice
 
 * ----------------------------------------------------------------------------
 * Dead start: VIN steady, bias_en rises at 2 us
@@ -17,11 +19,16 @@ rena  ensrc ena   1k
 xa    va 0 ena iea icmpa oka bias
 cloka oka   0     5f
 
-* amplifier and comparator input mirrors as loads
-xlea  dea dea va va sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* the amplifier and the comparator themselves as loads, inputs at the reference,
+* on a supply of their own so that the VIN current is the bias block's alone
+vla   vla   0     {vdd}
+xlea  vla 0 ena vrefa vrefa gatea dea ea
 vmea  dea iea 0
-xlca  dca dca va va sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cga   gatea 0 1p
+xlca  vla 0 ena vrefa vrefa pga dca pgcmp
 vmca  dca icmpa 0
+cpga  pga 0 5f
+vrefa vrefa 0 0.6
 
 * ----------------------------------------------------------------------------
 * Ramp start: VIN from 0 in 10 us, bias_en tied to VIN through its source
@@ -32,10 +39,13 @@ renb  vb    enb   1k
 xb    vb 0 enb ieb icmpb okb bias
 clokb okb   0     5f
 
-xleb  deb deb vb vb sky130_fd_pr__pfet_01v8 w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xleb  vb 0 enb vrefb vrefb gateb deb ea
 vmeb  deb ieb 0
-xlcb  dcb dcb vb vb sky130_fd_pr__pfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+cgb   gateb 0 1p
+xlcb  vb 0 enb vrefb vrefb pgb dcb pgcmp
 vmcb  dcb icmpb 0
+cpgb  pgb 0 5f
+vrefb vrefb 0 pwl(0 0 1u 0 11u 0.6)
 
 .control
 set num_threads=1

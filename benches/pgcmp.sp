@@ -7,46 +7,36 @@ power-good comparator: trips, hysteresis, delay, supply current and brown-out
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/pgcmp.spice
 
-* ----------------------------------------------------------------------------
-* Timing (us)
-* ----------------------------------------------------------------------------
-*   0   bias_en low, off current read from 1 to 3
-*   3   bias_en and the 1 uA reference rise
-*   8   inp steps 10 mV above inn, back 10 mV below at 10
-*  13   triangle from inn - 12 mV to inn + 12 mV and back at 1 mV/us
-*  64   inp at 0.64 V (regulation)
-*  65   reference ramps from 1 uA to 0.2 uA and back, pull-down threshold
-*  80   brown-out: VIN to 1.0 V in 10 us and back, reference collapses
-*       in 1 us from 86, recovers from 95 to 100
-* 105   bias_en low, off current read from 107 to 109
-
-.param vref=0.6
-.param tru=13u
-.param tib=65u
-.param tbo=80u
-.param toff=105u
+.param vref       = 0.6
+.param t_triangle = 13u
+.param t_ibramp   = 65u
+.param t_brownout = 80u
+.param t_off      = 105u
 
 * ----------------------------------------------------------------------------
 * Supply and enable
 * ----------------------------------------------------------------------------
 
-vvin   vin   0     pwl(0 {vdd} {tbo} {vdd} {tbo+10u} 1.0 {tbo+20u} {vdd})
+* VIN falls to 1.0 V and back during the brown-out, bias_en follows it
+vvin   vin   0     pwl(0 {vdd} {t_brownout} {vdd} {t_brownout+10u} 1.0 {t_brownout+20u} {vdd})
 vensrc ensrc 0     pwl(0 0 3u 0 3.005u {vdd}
-+                      {tbo} {vdd} {tbo+10u} 1.0 {tbo+20u} {vdd}
-+                      {toff} {vdd} {toff+5n} 0)
++                      {t_brownout} {vdd} {t_brownout+10u} 1.0 {t_brownout+20u} {vdd}
++                      {t_off} {vdd} {t_off+5n} 0)
 ren    ensrc en    1k
 
 * ----------------------------------------------------------------------------
 * Reference sink
 * ----------------------------------------------------------------------------
 
-* The bias block is stood in for by an NMOS mirror from an ideal 1 uA. The
-* brown-out collapse pulls the mirror gate down with the reference.
+* NMOS mirror from an ideal 1 uA in place of the bias block. The reference
+* is off with bias_en low, ramps down to find the pull-down threshold, and
+* collapses in 1 us once VIN has fallen 60 % of the way during the brown-out.
 vaux   aux   0     1.8
 iref   aux   nref  pwl(0 0 3u 0 3.1u 1u
-+                      {tib} 1u {tib+10u} 0.2u {tib+12u} 1u
-+                      {tbo+6u} 1u {tbo+7u} 0 {tbo+15u} 0 {tbo+20u} 1u
-+                      {toff} 1u {toff+5n} 0)
++                      {t_ibramp} 1u {t_ibramp+10u} 0.2u {t_ibramp+12u} 1u
++                      {t_brownout+6u} 1u {t_brownout+7u} 0
++                      {t_brownout+15u} 0 {t_brownout+20u} 1u
++                      {t_off} 1u {t_off+5n} 0)
 xnr    nref  nref  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xns    ibs   nref  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 vib    ib    ibs   0
@@ -58,12 +48,14 @@ vib    ib    ibs   0
 * VREF through 10 kohm, pgtap through the divider's 7.5 kohm
 vinn   rsrc  0     {vref}
 rinn   rsrc  inn   10k
+
+* 10 mV steps at 8 and 10 us, triangle at 1 mV/us, then 0.64 V (regulation)
 vinp   psrc  0     pwl(0 {vref-0.01}
 +                      8u {vref-0.01} 8.002u {vref+0.01}
 +                      10u {vref+0.01} 10.002u {vref-0.01}
-+                      {tru} {vref-0.01} {tru+1u} {vref-0.012}
-+                      {tru+25u} {vref+0.012} {tru+49u} {vref-0.012}
-+                      {tru+50u} {vref-0.012} {tru+51u} 0.64)
++                      {t_triangle} {vref-0.01} {t_triangle+1u} {vref-0.012}
++                      {t_triangle+25u} {vref+0.012} {t_triangle+49u} {vref-0.012}
++                      {t_triangle+50u} {vref-0.012} {t_triangle+51u} 0.64)
 rinp   psrc  inp   7.5k
 
 * ----------------------------------------------------------------------------
@@ -75,7 +67,7 @@ cout   out   0     5f
 
 .tran 1n 109u 0 2n
 .save v(vin) v(out) v(inp) v(inn) i(vvin) i(vib) v(xdut.cs)
-+     @m.xdut.xmt1.msky130_fd_pr__pfet_01v8_lvt[id] v(xdut.alive) v(xdut.ra) v(xdut.rb) v(xdut.na) v(xdut.dead) v(ib)
++     @m.xdut.xmt1.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
 set num_threads=1
@@ -94,16 +86,19 @@ let rise_mv = 1e3 * v_up
 let fall_mv = 1e3 * v_down
 let hyst_mv = rise_mv - fall_mv
 
-* ---- delay at 10 mV overdrive, from inp crossing inn to out at VIN/2
+* ---- delay from inp crossing inn to out at VIN/2
 meas tran t_in_r  when vdiff=0 rise=1 from=7.9u to=8.1u
 meas tran t_out_r when v(out)=vhalf rise=1 from=7.9u to=10u
 meas tran t_in_f  when vdiff=0 fall=1 from=9.9u to=10.1u
 meas tran t_out_f when v(out)=vhalf fall=1 from=9.9u to=12u
-let delay_r = t_out_r - t_in_r
-let delay_f = t_out_f - t_in_f
+let delay_r  = t_out_r - t_in_r
+let delay_f  = t_out_f - t_in_f
 let delay_ns = 1e9 * (delay_r + delay_f + abs(delay_r - delay_f)) / 2
 
-* ---- supply current, on in both output states and off before and after
+* ---- output held low through enable with inp 10 mV under inn
+meas tran out_en_v max v(out) from=3u to=7.9u
+
+* ---- supply current, on in both output states, off before and after
 meas tran i_low  avg i(vvin) from=7u to=8u
 meas tran i_high avg i(vvin) from=9.5u to=10u
 meas tran i_off1 avg i(vvin) from=1u to=3u
@@ -124,7 +119,7 @@ meas tran t_ib when v(out)=vhalf fall=1 from=65u to=75u
 meas tran i_ib find i(vib) at=t_ib
 let ib_trip_ua = 1e6 * i_ib
 
-* ---- brown-out: time out stays high while the tail is below half
+* ---- brown-out, time out stays high once the tail is below half
 meas tran itail0 find itail at=79u
 let ihalf = itail0 / 2
 meas tran t_half when itail=ihalf fall=1 from=80u to=100u
@@ -135,14 +130,7 @@ let brownout_high_ns = 1e9 * high_s
 meas tran t_back when v(out)=vhalf rise=1 from=$&t_rec to=105u
 let recover_us = 1e6 * (t_back - t_rec)
 
-print rise_mv fall_mv hyst_mv delay_ns icc_ua ioff_na out_off_v
-meas tran d_alive find v(xdut.alive) at=79u
-meas tran d_ra find v(xdut.ra) at=79u
-meas tran d_rb find v(xdut.rb) at=79u
-meas tran d_na find v(xdut.na) at=79u
-meas tran d_dead find v(xdut.dead) at=79u
-meas tran d_ib find v(ib) at=79u
-meas tran d_alive2 find v(xdut.alive) at=9.8u
+print rise_mv fall_mv hyst_mv delay_ns out_en_v icc_ua ioff_na out_off_v
 print tail_vsd_v ib_trip_ua brownout_high_ns recover_us
 .endc
 .end

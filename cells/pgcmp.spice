@@ -45,7 +45,7 @@ xmgp  o2    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=
 * Input stage
 * ----------------------------------------------------------------------------
 
-* 120 um^2 a device for about 2 mV offset sigma, bulk on the common source
+* LVT pair, 120 um^2 a device for an offset sigma under 2 mV, bulk on the common source
 xmp   d1    inp     cs  cs  sky130_fd_pr__pfet_01v8_lvt w=40 l=3 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 xmn   d2    inn     cs  cs  sky130_fd_pr__pfet_01v8_lvt w=40 l=3 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
@@ -57,7 +57,8 @@ xmlb1 d2    d1      vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 nf=1 ad=0.406 as=0
 xmlb2 d2    d1      vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 xmlb3 d2    d1      vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
-* second stage, one load unit at a third of the side current, so it trips with d2 at d1
+* second stage at the load's current density, so it trips with d2 at the level of d1
+* (shorter than a load unit to keep d2 light)
 xmg   o2    d2      vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=5.3 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
 
 * ----------------------------------------------------------------------------
@@ -66,8 +67,8 @@ xmg   o2    d2      vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=5.3 nf=1 ad=0.203 as
 
 * About 50 nA is steered into d2 while the output is high, which moves the
 * falling trip about 2 mV below the rising one. While the output is low the
-* current is dumped to vss, so the off switch sees no drain-source voltage
-* to leak into d2 at ff, 85 C.
+* current is dumped to vss instead, because a plain series switch left off
+* leaks into d2 at ff, 85 C and pulls the rising trip down.
 xmhs  hs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmhw  d2    o2      hs  vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmhd  vss   out     hs  vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -76,45 +77,59 @@ xmhd  vss   out     hs  vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122
 * Tail replica and brown-out detector
 * ----------------------------------------------------------------------------
 
-* two replica legs of about 0.5 uA, each with an input device at inn so it
-* starves together with the pair
-xmra  ra    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmrai na    inn     ra  ra  sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmrb  rb    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=8 l=8 nf=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-xmrbi alive inn     rb  rb  sky130_fd_pr__pfet_01v8_lvt w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two replica legs of 1 uA, each with an input device at inn so it starves
+* together with the pair
+xmra1 ra    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmra2 ra    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrai na    inn     ra  ra  sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmrb1 rb    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrb2 rb    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmrbi alive inn     rb  rb  sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* The threshold is an open beta multiplier built from the bias core's NMOS
-* unit and resistor type. Leg b holds alive high only while its current beats
-* the degenerated 4x copy of leg a, so the pull-down releases above a fixed
-* share of the bias block's own current at every corner instead of above an
-* absolute value.
-xmka  na    na      vss vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmkb1 alive na      ks  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmkb2 alive na      ks  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmkb3 alive na      ks  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmkb4 alive na      ks  vss sky130_fd_pr__nfet_01v8 w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrk1  ks    k1      vss sky130_fd_pr__res_high_po w=0.69 l=75
-xrk2  k1    k2      vss sky130_fd_pr__res_high_po w=0.69 l=75
-xrk3  k2    k3      vss sky130_fd_pr__res_high_po w=0.69 l=75
-xrk4  k3    k4      vss sky130_fd_pr__res_high_po w=0.69 l=75
-xrk5  k4    k5      vss sky130_fd_pr__res_high_po w=0.69 l=75
-xrk6  k5    vss     vss sky130_fd_pr__res_high_po w=0.69 l=75
+* The threshold is an open copy of the bias core's beta multiplier (K=4,
+* same NMOS length and resistor width), with the widths scaled by 0.65 and
+* the resistor by 1/0.65. Its balance current then follows the bias core's
+* own over process and temperature instead of sitting at a fixed value, and
+* alive stays high only while leg b beats the degenerated 4x copy of leg a.
+* Rescale it if the bias core's unit or resistor changes.
+xmka  na    na      vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmkb1 alive na      ks  vss sky130_fd_pr__nfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmkb2 alive na      ks  vss sky130_fd_pr__nfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmkb3 alive na      ks  vss sky130_fd_pr__nfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xmkb4 alive na      ks  vss sky130_fd_pr__nfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
+xrk1  ks    k1      vss sky130_fd_pr__res_high_po w=0.69 l=36.15
+xrk2  k1    k2      vss sky130_fd_pr__res_high_po w=0.69 l=36.15
+xrk3  k2    k3      vss sky130_fd_pr__res_high_po w=0.69 l=36.15
+xrk4  k3    k4      vss sky130_fd_pr__res_high_po w=0.69 l=36.15
+xrk5  k4    k5      vss sky130_fd_pr__res_high_po w=0.69 l=36.15
+xrk6  k5    vss     vss sky130_fd_pr__res_high_po w=0.69 l=36.15
 
 * power-down clamp
 xmal  alive enb     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* dead, LVT pull-up so it still rises with VIN near 1.0 V
-xmdp  dead  alive   vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmdn  dead  alive   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+* dead and its complement, LVT pull-up so dead still rises with VIN near 1.0 V
+xmdp  dead  alive   vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=2 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmdn  dead  alive   vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmap  live  dead    vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xman  live  dead    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Release delay. hold rises at once with dead but falls only through a
+* starved pull-down into 100 fF, which keeps the output low for about
+* 0.6 us after the bias has come up. The input stage starts with d2
+* racing d1 and would otherwise send a short high pulse out of enable.
+xmrlp hold  live    vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrln hold  live    rl  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmrlc rl    na      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xcrl  hold  vss     sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * ----------------------------------------------------------------------------
 * Output
 * ----------------------------------------------------------------------------
 
-* out = not (o2 or dead)
-xmop1 no    dead    vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* out = not (o2 or hold)
+xmop1 no    hold    vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmop2 out   o2      no  vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmon1 out   o2      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
-xmon2 out   dead    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmon2 out   hold    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends pgcmp
