@@ -1,7 +1,9 @@
 // ============================================================================
 // thrift_rail_seq.sv: wake-up sequencer and power-good debounce
 // ============================================================================
-`timescale 1ns / 1ps
+// A precision of 1 ns lets ngspice step back up to 1 ns under d_cosim; a finer
+// one turns each rejected analog step into a time reversal error.
+`timescale 1ns / 1ns
 
 module thrift_rail_seq #(
     parameter int WAIT_CYCLES = 4,

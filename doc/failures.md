@@ -71,3 +71,10 @@ The first reg mismatch run gave a VOUT sigma of 8.8 mV, twice the budget's share
 cascode's NMOS sinks (18 um^2) and top mirror (16 um^2) were too small, because their mismatch
 reaches the input scaled by their gm over the pair's. The sinks went to w=18 l=8 and the mirror to
 w=12 l=6, which brought the VOUT sigma to 3.2 mV over the 20 seeds.
+
+## 12. Time reversal under d_cosim
+
+The pg bench at ff_hot stopped with "time reversal in Icarus Shim VPI". ngspice rejected an analog
+step after Icarus had already advanced, and stepped back 0.77 ns, which was more than one tick at the
+sequencer's 1 ps precision. The sequencer's timescale is now 1 ns / 1 ns, so a step back of up to
+1 ns stays within one tick.
