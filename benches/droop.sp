@@ -16,28 +16,16 @@ rref  vrefs vref 5k
 iload vout 0 pwl(0 0 12u 0 12.01u 2m)
 
 * ----------------------------------------------------------------------------
-* Clock and enable
+* Enable
 * ----------------------------------------------------------------------------
-vclk  clks 0 pulse(0 {vdd} 20n 2n 2n 48n 100n)
-rclk  clks clk 1k
-cclk  clk 0 5f
 ven   ens 0 pwl(0 0 1.5u 0 1.502u {vdd})
 ren   ens en 1k
 cen   en 0 5f
 
 * ----------------------------------------------------------------------------
-* Sequencer (Icarus through d_cosim)
+* Sequencer
 * ----------------------------------------------------------------------------
-.model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/thrift_rail_seq.vvp"]
-* one threshold: a band of unknown between two would clock the flops twice an edge
-.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})
-.model to_vin dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n)
-ain   [clk en bias_ok pg_raw] [clk_d en_d bias_ok_d pg_raw_d] to_logic
-aseq  [clk_d en_d bias_ok_d pg_raw_d] [bias_en_d loop_en_d pg_d] seq_model
-aout  [bias_en_d loop_en_d pg_d] [bias_en_s loop_en_s pg] to_vin
-rbe   bias_en_s bias_en 2k
-rle   loop_en_s loop_en 2k
-cpg   pg 0 5f
+.include sequencer.spice
 
 xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok thrift_rail
 

@@ -18,29 +18,16 @@ rref  vrefs vref 5k
 rload vout 0 {1.2/iload}
 
 * ----------------------------------------------------------------------------
-* Clock and enable from the bench
+* Enable from the bench
 * ----------------------------------------------------------------------------
-vclk  clks 0 pulse(0 {vdd} 20n 2n 2n 48n 100n)
-rclk  clks clk 1k
-cclk  clk 0 5f
 ven   ens 0 pwl(0 0 1u 0 1.002u {vdd})
 ren   ens en 1k
 cen   en 0 5f
 
 * ----------------------------------------------------------------------------
-* Sequencer (Icarus through d_cosim)
+* Sequencer
 * ----------------------------------------------------------------------------
-.model seq_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/thrift_rail_seq.vvp"]
-* one threshold: a band of unknown between two would clock the flops twice an edge
-.model to_logic adc_bridge(in_low={vdd/2} in_high={vdd/2})
-.model to_vin dac_bridge(out_low=0 out_high={vdd} out_undef={vdd/2} t_rise=0.2n t_fall=0.2n)
-ain   [clk en bias_ok pg_raw] [clk_d en_d bias_ok_d pg_raw_d] to_logic
-aseq  [clk_d en_d bias_ok_d pg_raw_d] [bias_en_d loop_en_d pg_d] seq_model
-aout  [bias_en_d loop_en_d pg_d] [bias_en_s loop_en_s pg] to_vin
-* output stage resistance of a small kit gate
-rbe   bias_en_s bias_en 2k
-rle   loop_en_s loop_en 2k
-cpg   pg 0 5f
+.include sequencer.spice
 
 * ----------------------------------------------------------------------------
 * Macro
@@ -49,19 +36,21 @@ xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok thrift_rail
 
 .control
 set num_threads=1
-save v(vout) v(en) v(bias_en) v(loop_en) v(bias_ok) v(pg) v(pg_raw) v(xdut.xloop.gate) i(vsup)
+save v(vout) v(vsup) v(en) v(bias_en) v(loop_en) v(bias_ok) v(pg) v(pg_raw) v(xdut.xloop.gate) i(vsup)
 tran 5n 30u
 
 * settled value and the 2 % band
 meas tran vout_v avg v(vout) from=26u to=30u
+meas tran vin_v find v(vsup) at=30u
+let half = vin_v/2
 let band = abs(v(vout) - vout_v) - 0.02*vout_v
-meas tran t_en    when v(en)=0.9 rise=1
-meas tran t_bias  when v(bias_en)=0.9 rise=1
-meas tran t_ok    when v(bias_ok)=0.9 rise=1
-meas tran t_loop  when v(loop_en)=0.9 rise=1
+meas tran t_en    when v(en)=half rise=1
+meas tran t_bias  when v(bias_en)=half rise=1
+meas tran t_ok    when v(bias_ok)=half rise=1
+meas tran t_loop  when v(loop_en)=half rise=1
 meas tran t_band  when band=0 fall=last
 meas tran t_90    when v(vout)=1.08 rise=1
-meas tran t_pg    when v(pg)=0.9 rise=1
+meas tran t_pg    when v(pg)=half rise=1
 meas tran pg_end  avg v(pg) from=28u to=30u
 
 let wake_us = (t_band - t_en)*1e6
@@ -69,7 +58,7 @@ let slew_us = (t_90 - t_loop)*1e6
 let bias_us = (t_ok - t_en)*1e6
 let release_us = (t_loop - t_en)*1e6
 let pg_us = (t_pg - t_en)*1e6
-let pg_high = pg_end gt 0.9
+let pg_high = pg_end gt half
 print wake_us slew_us bias_us release_us pg_us pg_high
 .endc
 .end

@@ -3,7 +3,6 @@
 # loopgain.py: Middlebrook loop gain with phase and gain margin
 # ============================================================================
 
-import argparse
 import sys
 from dataclasses import dataclass, field
 from pathlib import Path
@@ -13,7 +12,7 @@ import numpy as np
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from meas.rawfile import MeasurementError, find_plot, read_raw
+from meas.rawfile import MeasurementError, command_line, find_plot, read_raw
 
 MIN_LOOP_GAIN_DB    = 20.0
 MAX_START_PHASE_DEG = 90.0
@@ -215,17 +214,8 @@ def report(result):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="loopgain.py", description="Phase and gain margin from the stb raw file.")
-    parser.add_argument("raw", help="ngspice raw file written by the stb bench")
-    arguments = parser.parse_args(argv)
-    try:
-        result = measure(read_raw(arguments.raw))
-    except MeasurementError as error:
-        print(f"loopgain.py: error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(report(result)))
-    return 0
+    return command_line("loopgain.py", "Phase and gain margin from the stb raw file.",
+                        lambda path: report(measure(read_raw(path))), argv)
 
 
 if __name__ == "__main__":

@@ -2,7 +2,10 @@
 # rawfile.py: ngspice raw file reader, binary and ASCII
 # ============================================================================
 
+import argparse
+import os
 import re
+import sys
 from dataclasses import dataclass, field
 from pathlib import Path
 
@@ -216,3 +219,24 @@ def find_plot(plots, names, purpose):
             f"no plot holds {', '.join(wanted)} for the {purpose} (file has {listing})")
     raise RawFileError(
         f"{len(found)} plots hold {', '.join(wanted)} for the {purpose}, expected one")
+
+
+# ----------------------------------------------------------------------------
+# Command line
+# ----------------------------------------------------------------------------
+
+def command_line(program, description, evaluate, argv=None):
+    """Run evaluate(path) on the raw file named on the command line and print its lines."""
+    parser = argparse.ArgumentParser(prog=program, description=description)
+    parser.add_argument("raw", help="ngspice raw file written by the stb bench")
+    arguments = parser.parse_args(argv)
+
+    # $SIGNOFF_DIR is expanded here too, in case the command is run without a shell
+    path = os.path.expandvars(arguments.raw)
+    try:
+        lines = evaluate(path)
+    except MeasurementError as error:
+        print(f"{program}: error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(lines))
+    return 0

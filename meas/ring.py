@@ -3,7 +3,6 @@
 # ring.py: phase margin from the ringing of a load step
 # ============================================================================
 
-import argparse
 import math
 import sys
 from dataclasses import dataclass, field
@@ -15,7 +14,7 @@ from scipy.optimize import least_squares
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
-from meas.rawfile import MeasurementError, find_plot, read_raw
+from meas.rawfile import MeasurementError, command_line, find_plot, read_raw
 
 # The stb transient runs at reltol 1e-5 with ngspice's default vntol, so no
 # excursion smaller than reltol * |vout| + vntol is taken as resolved.
@@ -263,17 +262,8 @@ def report(ringing):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="ring.py", description="Phase margin from the load step in the stb raw file.")
-    parser.add_argument("raw", help="ngspice raw file written by the stb bench")
-    arguments = parser.parse_args(argv)
-    try:
-        ringing = measure(read_raw(arguments.raw))
-    except MeasurementError as error:
-        print(f"ring.py: error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(report(ringing)))
-    return 0
+    return command_line("ring.py", "Phase margin from the load step in the stb raw file.",
+                        lambda path: report(measure(read_raw(path))), argv)
 
 
 if __name__ == "__main__":

@@ -3,8 +3,6 @@
 # stb.py: post script of the stb bench
 # ============================================================================
 
-import argparse
-import os
 import sys
 from pathlib import Path
 
@@ -12,7 +10,7 @@ if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from meas import loopgain, ring
-from meas.rawfile import MeasurementError, read_raw
+from meas.rawfile import command_line, read_raw
 
 
 def evaluate(path):
@@ -32,20 +30,8 @@ def evaluate(path):
 
 
 def main(argv=None):
-    parser = argparse.ArgumentParser(
-        prog="stb.py", description="Loop-gain margins and ringing check of the stb bench.")
-    parser.add_argument("raw", help="ngspice raw file written by the stb bench")
-    arguments = parser.parse_args(argv)
-
-    # Expand $SIGNOFF_DIR here too, in case the post command is run without a shell
-    path = os.path.expandvars(arguments.raw)
-    try:
-        lines = evaluate(path)
-    except MeasurementError as error:
-        print(f"stb.py: error: {error}", file=sys.stderr)
-        return 1
-    print("\n".join(lines))
-    return 0
+    return command_line("stb.py", "Loop-gain margins and ringing check of the stb bench.",
+                        evaluate, argv)
 
 
 if __name__ == "__main__":
