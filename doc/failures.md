@@ -78,3 +78,48 @@ The pg bench at ff_hot stopped with "time reversal in Icarus Shim VPI". ngspice 
 step after Icarus had already advanced, and stepped back 0.77 ns, which was more than one tick at the
 sequencer's 1 ps precision. The sequencer's timescale is now 1 ns / 1 ns, so a step back of up to
 1 ns stays within one tick.
+
+## 13. Comparator mirror ratios off with wide single devices
+
+Single wide pfet_01v8_lvt devices (w=12 against w=4) gave a comparator tail of 2.6 uA where
+3.15 uA was intended. Every ratio of the comparator's PMOS mirror is now made of repeated identical
+units.
+
+## 14. Comparator offset of -1.75 mV at ff, 85 C
+
+The hysteresis switch (l=0.5) leaked into the second-stage input when off, and an l=0.5 clamp sat on
+the same node. The hysteresis current is now steered to VSS rather than switched off, and the clamp
+is l=1. The systematic offset fell to +0.16 mV.
+
+## 15. Slow brown-out detection in the comparator
+
+The first detector, a replica current into a resistor with an inverter, tripped at 0.25 to 0.40 of
+the tail current and left the output high for 0.5 to 0.9 us after the tail had fallen to half. A
+fixed higher threshold clashed with the bias current's spread over corners. The detector is now an
+open copy of the bias core's beta-multiplier fed by two replica legs, so its threshold follows the
+bias current over process and temperature.
+
+## 16. Comparator pair starved before its replica at ss, -40 C
+
+With the replica's input device at the pair's current density, the detector fired only at 0.15 of
+the tail current. The replica's input device now runs at a higher current density.
+
+## 17. Comparator offset sigma of 2.8 mV
+
+The NMOS load units were w=0.7 l=4, and the kit's mismatch model penalises narrow devices. Units of
+w=1.4 l=8 and a 4 uA tail brought the offset sigma to 1.3 mV over 20 seeds.
+
+## 18. Comparator output pulse at enable
+
+With inp 10 mV below inn, the output went high for 80 to 100 ns at enable. The brown-out detector's
+release is delayed by a starved inverter into 100 fF of MIM, which holds the output low for about
+0.6 us after enable. A first attempt placed the starved inverter directly on the detector node,
+which is not rail to rail near its threshold, and moved the ff threshold and drew 13 uA. The delay
+now follows a buffer.
+
+## 19. Bias testbench loaded by the wrong mirrors
+
+The bias testbench first loaded ib_cmp with one pfet_01v8 diode, where the comparator's input is two
+pfet_01v8_lvt units that sit much higher, and it left out about 100 um^2 of mirror gates on the two
+reference lines. The testbench now loads the bias block with the amplifier and the comparator
+themselves, on a supply of their own so that the bias block's current is still read alone.
