@@ -1,4 +1,4 @@
-power-good comparator: trips, hysteresis, delay, supply current and brown-out
+power-good comparator: trips, hysteresis, delay, droop, supply current and brown-out
 * ============================================================================
 * pgcmp.sp: power-good comparator block testbench
 * ============================================================================
@@ -9,6 +9,7 @@ power-good comparator: trips, hysteresis, delay, supply current and brown-out
 
 .param vref       = 0.6
 .param t_triangle = 13u
+.param t_droop    = 64.2u
 .param t_ibramp   = 65u
 .param t_brownout = 80u
 .param t_off      = 105u
@@ -50,12 +51,18 @@ vinn   rsrc  0     {vref}
 rinn   rsrc  inn   10k
 
 * 10 mV steps at 8 and 10 us, triangle at 1 mV/us, then 0.64 V (regulation)
+* with two 30 mV falls for the droop path. pgtap is 0.536 of VOUT, so the
+* first fall is 10 V/us at VOUT and the second 0.4 V/us, half the trip rate.
 vinp   psrc  0     pwl(0 {vref-0.01}
 +                      8u {vref-0.01} 8.002u {vref+0.01}
 +                      10u {vref+0.01} 10.002u {vref-0.01}
 +                      {t_triangle} {vref-0.01} {t_triangle+1u} {vref-0.012}
 +                      {t_triangle+25u} {vref+0.012} {t_triangle+49u} {vref-0.012}
-+                      {t_triangle+50u} {vref-0.012} {t_triangle+51u} 0.64)
++                      {t_triangle+50u} {vref-0.012} {t_triangle+51u} 0.64
++                      {t_droop} 0.64 {t_droop+5.6n} 0.61
++                      {t_droop+50n} 0.61 {t_droop+150n} 0.64
++                      {t_droop+250n} 0.64 {t_droop+390n} 0.61
++                      {t_droop+440n} 0.61 {t_droop+540n} 0.64)
 rinp   psrc  inp   7.5k
 
 * ----------------------------------------------------------------------------
@@ -98,6 +105,11 @@ let delay_ns = 1e9 * (delay_r + delay_f + abs(delay_r - delay_f)) / 2
 * ---- output held low through enable with inp 10 mV under inn
 meas tran out_en_v max v(out) from=3u to=7.9u
 
+* ---- droop path, out low soon after the fast fall and high through the slow one
+meas tran t_droop_out when v(out)=vhalf fall=1 from=64.2u to=64.4u
+let droop_delay_ns = 1e9 * (t_droop_out - 64.2e-6)
+meas tran droop_hold_v min v(out) from=64.45u to=64.9u
+
 * ---- supply current, on in both output states, off before and after
 meas tran i_low  avg i(vvin) from=7u to=8u
 meas tran i_high avg i(vvin) from=9.5u to=10u
@@ -132,5 +144,6 @@ let recover_us = 1e6 * (t_back - t_rec)
 
 print rise_mv fall_mv hyst_mv delay_ns out_en_v icc_ua ioff_na out_off_v
 print tail_vsd_v ib_trip_ua brownout_high_ns recover_us
+print droop_delay_ns droop_hold_v
 .endc
 .end

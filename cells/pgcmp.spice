@@ -1,5 +1,5 @@
 * ============================================================================
-* pgcmp.spice: power-good comparator with hysteresis and brown-out pull-down
+* pgcmp.spice: power-good comparator with hysteresis, brown-out and droop pull-downs
 * ============================================================================
 
 .subckt pgcmp vin vss bias_en inp inn out ib
@@ -123,13 +123,76 @@ xmrlc rl    na      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=8 nf=1 ad=0.122 as=
 xcrl  hold  vss     sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 
 * ----------------------------------------------------------------------------
+* Droop detector
+* ----------------------------------------------------------------------------
+
+* A fall of inp faster than about 0.8 V/us at VOUT takes out low about 7 ns
+* into the fall, long before the input stage can decide. The capacitor current
+* runs through a common gate whose gate is boosted by a local inverting stage,
+* so sense stays nearly still and C*dV/dt reaches drop. drop falls once that
+* current exceeds the margin of the drop load over the sense sink (0.14 uA).
+
+* sink bias, two stacked units for 0.25 uA
+xmdb1 legm   ib      vin   vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdb2 dbias  ib      legm  vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdbd dbias  dbias   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* coupling capacitor, 0.31 pF, metal 3 plate on inp to keep its substrate
+* capacitance off sense
+xcds  sense  inp     sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+
+* sense sink, 0.36 uA
+xmss  sense  dbias   vss   vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* common gate into drop
+xmcg  drop   boost   sense vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Boost stage, 0.9 uA from one wide load, since this current only sets the
+* speed. The short diode stack keeps the gain low enough for a damped loop.
+* With longer diodes it rings after a fast rise of inp and trips at ff_hot.
+xmbl  boost  ib      vin   vin sky130_fd_pr__pfet_01v8_lvt w=4 l=2 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmbs1 boost  boost   bmid  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmbs2 bmid   bmid    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xmba  boost  sense   vss   vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* drop load, 0.5 uA
+xmdl  drop   ib      vin   vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* The clamp takes the load's margin at rest and holds drop about one replica
+* diode below VIN, so the trip pull-up sits just under its threshold at every
+* corner and drop has little to fall. The replica diodes carry 0.07 uA. The
+* clamp pair is 1 um long because a shorter clamp, with its drain at vss,
+* lets drop sag below the replica at ff_hot.
+xmdc  vss    rclamp  drop  vin sky130_fd_pr__pfet_01v8_lvt w=1 l=1 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmrt  rtop   rtop    vin   vin sky130_fd_pr__pfet_01v8_lvt w=3.6 l=0.65 nf=1 ad=1.044 as=1.044 pd=7.78 ps=7.78
+xmrc  rclamp rclamp  rtop  vin sky130_fd_pr__pfet_01v8_lvt w=0.5 l=1 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmrn  rclamp dbias   vss   vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+
+* Trip pull-up, kept narrow because its drain near vss raises its rest current
+* well above the replica ratio. At ff_hot it rests at 0.13 uA against the
+* 0.52 uA the trip sink can take.
+xmtp  trip   drop    vin   vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=0.65 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* trip sink, 0.55 uA
+xmtn  trip   dbias   vss   vss sky130_fd_pr__nfet_01v8 w=3 l=1 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+
+* Power-down pulls drop to vss, not VIN, so the clamp has no voltage across it
+* and the trip pull-up takes trip to VIN with nothing to pull against.
+xmdo  drop   enb     vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
 * Output
 * ----------------------------------------------------------------------------
 
-* out = not (o2 or hold)
+* out = not (o2 or hold or trip)
 xmop1 no    hold    vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmop2 out   o2      no  vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmon1 out   o2      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmon2 out   hold    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Trip pull-down, ratioed against the pull-up pair instead of a third series
+* device, which would cost about 0.8 ns. The pair conducts about 30 uA through
+* it while a trip meets a high comparator output.
+xmon3 out   trip    vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends pgcmp

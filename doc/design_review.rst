@@ -50,8 +50,8 @@ is listed in ``signoff/pending``.
      - PG rising near 1.11 V with a wide spread falls at 1.081 V, and a 100 mV/us fall during
        a 200 ns delay reaches 1.06 V with PG high.
      - serious
-     - 28 divider units with the power-good tap at unit 15, comparator hysteresis of about
-       2 mV and a fast output.
+     - 28 divider units with the power-good tap at unit 15, comparator offset sigma of
+       1.3 mV, 2.1 mV of hysteresis and 98 ns of delay at 10 mV overdrive (pgcmp bench, tt).
      - pg_false_high and pg_false_high_mm (falls of 10 and 100 mV/us in the pg bench).
    * - R6
      - VOUT forced through 10 ohm cannot beat the fully-on pass device, so PG never falls.
@@ -63,7 +63,8 @@ is listed in ``signoff/pending``.
      - VIN brown-out to 1.0 V with enable high: the comparator's pair and bias lose their
        current and the output floats high.
      - serious
-     - Output pull-down held off by a replica of the tail current.
+     - Output pull-down held off by replica legs of the tail current, compared against an
+       open copy of the bias core so that the threshold follows the bias current.
      - brown-out segment of the pg bench, judged by pg_false_high.
    * - R8
      - A minimum-length pass device leaks about 6 uA at ff, 85 C, 1.98 V.
@@ -97,8 +98,11 @@ is listed in ``signoff/pending``.
      - A 0 to 2 mA load step with a 10 ns edge takes VOUT below 1.08 V within about 17 ns,
        well inside the comparator's delay, and PG stays high.
      - serious
-     - Open: a fast droop path that pulls PG low is not built yet.
-     - pg_false_high_step (droop bench), failing and listed in ``signoff/pending``.
+     - A droop detector in ``pgcmp``: a 0.31 pF capacitor from the power-good tap into a
+       boosted common gate pulls ``pg_raw`` low about 7 ns into any fall faster than about
+       0.8 V/us at VOUT. Power-good now falls 0.9 to 1.4 ns before VOUT reaches 1.08 V.
+     - pg_false_high_step, a row of the project's own (droop bench, 10 ns edge, every
+       corner).
    * - S2
      - The pm and gm rows judge schematics, and extracted parasitics can take several degrees
        off the phase margin.

@@ -42,7 +42,7 @@ The leaf blocks are hand-written SPICE subcircuits in `cells/`, one a file. The 
 | `pass`   | `vin vss gate vout loop_en`                  | 560/0.25 um PMOS, gate clamp and VOUT pull-down         |
 | `miller` | `vout gate`                                  | 5.0 pF MIM in series with 18.6 kohm res_high_po         |
 | `div`    | `vout pgtap fb vss`                          | 28 res_high_po units, fb at unit 14, pgtap at unit 15   |
-| `pgcmp`  | `vin vss bias_en inp inn out ib`             | power-good comparator, 2 mV hysteresis, brown-out pull-down |
+| `pgcmp`  | `vin vss bias_en inp inn out ib`             | power-good comparator, 2 mV hysteresis, brown-out and droop pull-downs |
 | `cout`   | `vout vss`                                   | 110 MIM units of 30 x 30 um, written by `cells/cout.py` |
 
 ## 2. Results

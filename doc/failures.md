@@ -123,3 +123,24 @@ The bias testbench first loaded ib_cmp with one pfet_01v8 diode, where the compa
 pfet_01v8_lvt units that sit much higher, and it left out about 100 um^2 of mirror gates on the two
 reference lines. The testbench now loads the bias block with the amplifier and the comparator
 themselves, on a supply of their own so that the bias block's current is still read alone.
+
+## 20. Power-good high for 44 ns after a fast load step
+
+A 0 to 2 mA load step with a 10 ns edge takes VOUT below 1.08 V about 17 ns after the step, far
+inside the comparator's 100 ns delay, and power-good stayed high for 34 to 56 ns below 90 % over the
+corners. The power-good tap also lags VOUT by about 3 ns behind the input pair's gate capacitance, so
+only a rate detector can act in time. A capacitor into a plain common gate brought the time down to
+3.8 ns and no lower, because a 20 mV step at the tap only doubles a weak-inversion current. The
+common gate's gate is now driven by a local inverting stage, which holds the sense node still so that
+the whole capacitor current reaches the detector. Power-good now falls 0.9 to 1.4 ns before VOUT
+reaches 1.08 V.
+
+## 21. Droop detector faults on the way
+
+An lvt pull-up on the comparator's second stage leaked 2.1 uA at ff, 85 C and held pg_raw low for
+good. A first boosted stage latched at DC because its sink was mirrored from the boost stack, and
+now has a bias of its own. A boost stack with more gain rang after a fast rise of the tap and
+tripped at ff_hot, so the stack is short. Clamping the detector node to VIN in power-down leaked
+87 nA at ff_hot, so it is pulled to VSS instead. Drain-voltage effects on a narrow trip pull-up
+raised its rest current at ff_hot close to its sink, which a 1 um clamp pair and a larger sink
+fixed.
