@@ -91,7 +91,7 @@ is listed in ``signoff/pending``.
    * - R12
      - At a 400 kHz crossing the PSRR at 100 kHz is about 12 dB against the 25 dB stretch row.
      - moderate
-     - Crossing near 0.5 MHz at 1 mA with 13.8 dB of gain margin kept at 2 mA. The stretch row
+     - Crossing near 0.5 MHz at 1 mA with 14.3 dB of gain margin kept at 2 mA. The stretch row
        stays unmet.
      - psrr and stb benches at every corner; listed in ``signoff/pending``.
    * - S1

@@ -55,23 +55,23 @@ Mismatch rows use 20 fixed seeds at tt. The worst corner is given.
 | row | limit | worst figure | where | bench |
 |---|---|---|---|---|
 | VOUT after wake-up at 1 mA (main_tt, main) | 1.164 to 1.236 V | 1.2012 V | ff_hot | wake |
-| phase margin, 0 to 2 mA (pm) | at least 45 deg | 55.98 deg | ff_hot, no load | stb |
-| gain margin, 0 to 2 mA (gm) | at least 10 dB | 13.85 dB | tt, 2 mA | stb |
-| ringing against loop gain (pm_ring) | at most 10 deg | 4.70 deg | ss_cold, no load | stb |
+| phase margin, 0 to 2 mA (pm) | at least 45 deg | 55.64 deg | ff_hot, no load | stb |
+| gain margin, 0 to 2 mA (gm) | at least 10 dB | 14.30 dB | tt, 2 mA | stb |
+| ringing against loop gain (pm_ring) | at most 10 deg | 4.86 deg | ss_cold, no load | stb |
 | wake-up to 2 % at 1 mA (wake) | at most 10 us | 3.87 us | ss_cold | wake |
-| undershoot, 0.1 to 2 mA in 10 us (undershoot) | at most 300 mV | 16.7 mV | tt | load |
+| undershoot, 0.1 to 2 mA in 10 us (undershoot) | at most 300 mV | 16.8 mV | tt | load |
 | VOUT error over line and load (vout_acc) | at most 3 % | 0.25 % | ff_hot | reg |
 | the same over mismatch (vout_acc_mm) | at most 3 % | 0.75 % | tt, 20 seeds | reg |
-| enabled quiescent current (iq) | at most 150 uA | 79.3 uA | tt | iq |
-| power-down current (ipd) | at most 2 uA | 0.019 uA | ff_hot | pd |
+| enabled quiescent current (iq) | at most 150 uA | 81.0 uA | tt | iq |
+| power-down current (ipd) | at most 2 uA | 0.025 uA | ff_hot | pd |
 | VOUT with enable low (vout_off) | at most 10 mV | 0.14 uV | tt | pd |
 | power-good rising point (pg_rise) | 90 to 95 % | 94.33 % | ss_cold | pg |
 | the same over mismatch (pg_rise_mm) | 90 to 95 % | 94.64 % | tt, 20 seeds | pg |
 | power-good high below 90 % (pg_false_high, _mm) | 0 ns | 0 ns | every run | pg |
 | bias start from a dead start (bias_start) | at most 2 us | 0.29 us | ff_hot | bias |
 | PSRR at 100 kHz, 1 mA (psrr, stretch) | at least 25 dB | 13.2 dB, unmet | ss_cold | psrr |
-| phase margin (pm_stretch, stretch) | at least 55 deg | 55.98 deg | ff_hot, no load | stb |
-| power-good high below 90 % after a 10 ns 0 to 2 mA step (project row) | 0 ns | 55.9 ns, unmet | ss_cold | droop |
+| phase margin (pm_stretch, stretch) | at least 55 deg | 55.64 deg | ff_hot, no load | stb |
+| power-good high below 90 % after a 10 ns 0 to 2 mA step (project row) | 0 ns | 0 ns | every corner | droop |
 
 The power-good figures are read at the VOUT pin on the debounced output of the sequencer, so the
 rising point includes the 1 us debounce on a 10 mV/us ramp. The power-down current leaves out the
