@@ -76,6 +76,24 @@ def test_input_without_current_gives_voltage_ratio():
                                -vy / vx, rtol=1e-12)
 
 
+def injection_analyses(x_node, y_node):
+    """The stb bench's two AC analyses and raw-file writes, for a deck with these nodes."""
+    return f""".control
+set num_threads=1
+ac dec 20 1 1g
+let vx = v({x_node})
+let vy = v({y_node})
+write stb.raw vx vy
+set appendwrite
+alter vinj acmag=0
+alter iinj acmag=1
+ac dec 20 1 1g
+let ix = i(vix)
+let iy = i(viy)
+write stb.raw ix iy
+"""
+
+
 NGSPICE_LOOP = """double injection on a loop of known gain
 e1 a 0 x 0 -1000
 ra a b 1k
@@ -88,20 +106,7 @@ vix p x 0
 iinj 0 n dc 0 ac 0
 rx x 0 50k
 cx x 0 1p
-.control
-set num_threads=1
-ac dec 20 1 1g
-let vx = v(x)
-let vy = v(y)
-write stb.raw vx vy
-set appendwrite
-alter vinj acmag=0
-alter iinj acmag=1
-ac dec 20 1 1g
-let ix = i(vix)
-let iy = i(viy)
-write stb.raw ix iy
-.endc
+""" + injection_analyses("x", "y") + """.endc
 .end
 """
 
@@ -146,20 +151,7 @@ iinj 0 n dc 0 ac 0
 vmeas out l 0
 iload l 0 pulse(100u 140u 2u 10n 10n 1 2)
 .options reltol=1e-5
-.control
-set num_threads=1
-ac dec 20 1 1g
-let vx = v(inn)
-let vy = v(fb)
-write stb.raw vx vy
-set appendwrite
-alter vinj acmag=0
-alter iinj acmag=1
-ac dec 20 1 1g
-let ix = i(vix)
-let iy = i(viy)
-write stb.raw ix iy
-tran 2n 8u
+""" + injection_analyses("inn", "fb") + """tran 2n 8u
 let vout = v(out)
 let istep = i(vmeas)
 write stb.raw vout istep
