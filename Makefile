@@ -2,13 +2,15 @@
 # Makefile: build, tests and single benches of thrift-rail
 # ============================================================================
 PYTHON  ?= python3
+# KLayout's Python module lives in the EDA interpreter
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/thrift_rail.toml
 CORNER  ?= tt
 BENCHES := wake stb load reg iq pd pg bias psrr pgcmp
 
-.PHONY: all deps sequencer capacitor test signoff main $(BENCHES) clean
+.PHONY: all deps sequencer capacitor layout test signoff main $(BENCHES) clean
 
-all: sequencer capacitor
+all: sequencer capacitor layout
 
 # ----------------------------------------------------------------------------
 # Build
@@ -24,6 +26,11 @@ capacitor: cells/cout.spice
 cells/cout.spice: cells/cout.py
 	$(PYTHON) $<
 
+# drawn core: ea, bias and miller into build/gds/
+layout:
+	mkdir -p build/gds
+	$(KLAYOUT_PYTHON) layout/core.py build/gds
+
 # Python packages of meas/ and the tests
 deps:
 	$(PYTHON) -m pip install -q numpy scipy pytest
@@ -36,6 +43,7 @@ test: deps
 
 signoff: all
 	signoff run $(CONFIG)
+	signoff run signoff/thrift_rail_core.toml
 
 # whole circuit waking and regulating at the typical corner
 main: all deps
