@@ -22,7 +22,7 @@ cloka oka   0     5f
 * the amplifier and the comparator themselves as loads, inputs at the reference,
 * on a supply of their own so that the VIN current is the bias block's alone
 vla   vla   0     {vdd}
-xlea  vla 0 ena vrefa vrefa gatea dea ea
+xlea  vla 0 ena ena vrefa vrefa gatea dea ea
 vmea  dea iea 0
 cga   gatea 0 1p
 xlca  vla 0 ena vrefa vrefa pga dca pgcmp
@@ -39,7 +39,7 @@ renb  vb    enb   1k
 xb    vb 0 enb ieb icmpb okb bias
 clokb okb   0     5f
 
-xleb  vb 0 enb vrefb vrefb gateb deb ea
+xleb  vb 0 enb enb vrefb vrefb gateb deb ea
 vmeb  deb ieb 0
 cgb   gateb 0 1p
 xlcb  vb 0 enb vrefb vrefb pgb dcb pgcmp

@@ -10,7 +10,7 @@
 * and the stability bench injects between them.
 .subckt thrift_rail_loop vin vss vref bias_en loop_en vout pg_raw bias_ok fb inn
 xbias   vin vss bias_en ib_ea ib_cmp bias_ok bias
-xea     vin vss bias_en vref inn gate ib_ea ea
+xea     vin vss bias_en loop_en vref inn gate ib_ea ea
 xpass   vin vss gate vout loop_en pass
 xmiller vout gate miller
 xdiv    vout pgtap fb vss div
