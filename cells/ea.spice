@@ -2,7 +2,7 @@
 * ea.spice: PMOS-input folded-cascode error amplifier
 * ============================================================================
 
-.subckt ea vin vss bias_en inp inn out ib
+.subckt ea vin vss bias_en loop_en inp inn out ib
 
 * ----------------------------------------------------------------------------
 * Enable buffer
@@ -11,23 +11,28 @@ xmi1p en_b bias_en vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd
 xmi1n en_b bias_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmi2p en en_b vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmi2n en en_b vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmi3p len_b loop_en vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmi3n len_b loop_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------------
 * Reference and bias legs
 * ----------------------------------------------------------------------------
-* ib diode, 4 uA from the bias block, L=2 for mirror accuracy
-xmpr  ib   ib   vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
-* tail, 2.5x the reference (10 uA, 5 uA a side)
-xmpt  tail ib   vin vin sky130_fd_pr__pfet_01v8 w=10 l=2 ad=2.9 as=2.9 pd=20.58 ps=20.58
+* ib diode, 4 uA from the bias block, at the tail's current density
+xmpr  ib   ib   vin vin sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* tail, 2.5x the reference (10 uA, 5 uA a side); W/L of 20 keeps about
+* 60 mV of Vsd over Vdsat under the pair at ss, -40 C, 1.62 V
+xmpt  tail ib   vin vin sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * sink bias leg, 4 uA, diode sized like the sinks
-xmpb1 vbn  ib   vin vin sky130_fd_pr__pfet_01v8 w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpb1 vbn  ib   vin vin sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmnb1 vbn  vbn  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* NMOS cascode gate, 2 uA in a narrow diode so the fold nodes sit near 0.2 V
-xmpb2 vcn  ib   vin vin sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmnc  vcn  vcn  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
-* PMOS cascode gate, 2 uA through a narrow diode from VIN
-xmnb2 vcp  vbn  vss vss sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmpc  vcp  vcp  vin vin sky130_fd_pr__pfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* NMOS cascode gate, 2 uA in a long narrow diode, so the sinks keep about
+* 110 mV over Vdsat at every corner
+xmpb2 vcn  ib   vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmnc  vcn  vcn  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
+* PMOS cascode gate, 2 uA; xmnb2 at the length of xmnb1 so the ratio holds
+* over corners, and a narrow diode that leaves the top mirror 95 mV at ss, -40 C
+xmnb2 vcp  vbn  vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmpc  vcp  vcp  vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
 * ----------------------------------------------------------------------------
 * Input pair
@@ -46,10 +51,10 @@ xmn2  fr   vbn  vss vss sky130_fd_pr__nfet_01v8 w=18 l=8 ad=5.22 as=5.22 pd=36.5
 * NMOS cascodes, wide for a low gate drive and a low output floor
 xmn3  dl   vcn  fl  vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmn4  out  vcn  fr  vss sky130_fd_pr__nfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-* low-voltage cascode mirror on top, 72 um^2 a device for matching; a larger
-* gate area brings the mirror pole down towards the loop's 10 MHz region
-xmp3  pl   dl   vin vin sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
-xmp4  pr   dl   vin vin sky130_fd_pr__pfet_01v8 w=12 l=6 ad=3.48 as=3.48 pd=24.58 ps=24.58
+* low-voltage cascode mirror on top, 72 um^2 a device for matching, W/L of 8
+* for headroom at ss, -40 C
+xmp3  pl   dl   vin vin sky130_fd_pr__pfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
+xmp4  pr   dl   vin vin sky130_fd_pr__pfet_01v8 w=24 l=3 ad=6.96 as=6.96 pd=48.58 ps=48.58
 xmp5  dl   vcp  pl  vin sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmp6  out  vcp  pr  vin sky130_fd_pr__pfet_01v8 w=8 l=0.5 ad=2.32 as=2.32 pd=16.58 ps=16.58
 
@@ -62,5 +67,8 @@ xmsp2 dl   en   vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.
 xmsp3 vcp  en   vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsn1 vbn  en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmsn2 vcn  en_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* With loop_en low the NMOS cascodes are cut off, so the output stops sinking
+* and the pass block's clamp holds the gate at VIN even on a low supply.
+xmsn3 vcn  len_b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 .ends ea
