@@ -38,6 +38,7 @@ MCON_GAP  = 0.19
 SD        = 0.30    # contacted source or drain between gates
 ENDCAP    = 0.13
 HEAD      = 0.30    # gate contact, from the diffusion edge
+REACH     = 0.57    # outer edge of the gate contacts, from the diffusion edge
 IMPLANT   = 0.125
 TAP_W     = 0.41
 STRIP     = 0.26    # met1 over a contact column
@@ -45,6 +46,12 @@ TRACK     = 0.30    # met2 track
 PITCH     = 0.60    # met2 track pitch
 SPINE     = 0.40    # met3
 MARGIN    = 0.45    # device edge to the first track
+GAP       = 0.70    # between islands of one group
+
+# Dummies are kept to 1 um even beside the 6 and 8 um gates. They still give
+# the outer fingers the inner ones' diffusion and poly surroundings, and full
+# length would widen the long rows by a quarter.
+DUMMY_L   = 1.0
 
 
 def nm(value):
@@ -89,18 +96,15 @@ def mcon(cell, x, y):
 # Devices
 # ============================================================================
 def mos(cell, x, y, kind, width, nets, gates, lengths, heads_up=False, lvt=False):
-    """One diffusion island of fingers, bottom-left corner at (x, y).
+    """One island of fingers from (x, y), gate contacts below (or above with heads_up).
 
-    nets holds the diffusion nets left to right, gates the gate nets (None for a
-    dummy, which is tied to its outer diffusion). Gate contacts sit below the
-    island, or above it with heads_up, and the source/drain straps leave on the
-    other side. Returns the pins and the island's right edge.
+    A gate net of None is a dummy, tied to its outer diffusion in li.
     """
     def at(v):
         return y + width - v if heads_up else y + v
 
-    pairs = [0.48 - length for length in lengths if length < 0.27]
-    sd = max([SD, *pairs])
+    # short gates need wider diffusions so that their contact heads clear
+    sd = max([SD] + [0.48 - length for length in lengths if length < 0.27])
     edges, cursor = [], x
     for length in lengths:
         edges.append(cursor + sd)
@@ -127,7 +131,7 @@ def mos(cell, x, y, kind, width, nets, gates, lengths, heads_up=False, lvt=False
             pins["gate"].append(("gate", centre, at(-HEAD - CUT / 2), net))
     rect(cell, NPC, centres[0] - 0.185, at(-HEAD - CUT - 0.1), centres[-1] + 0.185, at(-HEAD + 0.1))
 
-    # dummies tie their gate to the outer diffusion in li
+    # dummy ties
     for index, net in enumerate(gates):
         if net is None:
             outer = strips[0] if index == 0 else strips[index + 1] if index == len(gates) - 1 else strips[index]
@@ -212,11 +216,11 @@ def spine(cell, x, ys):
 # ============================================================================
 # Islands of fingers
 # ============================================================================
-def chain(sequence, devices, fingers, dummy_length=1.0):
+def chain(sequence, devices, fingers):
     """Diffusion nets, gate nets, lengths and finger width of one island.
 
-    sequence names the devices finger by finger, "dummy" for a dummy. Each finger
-    is turned so that neighbours share a diffusion.
+    Each finger of the sequence is turned so that neighbours share a diffusion,
+    source outward where there is a choice.
     """
     real = [name for name in sequence if name != "dummy"]
 
@@ -248,28 +252,28 @@ def chain(sequence, devices, fingers, dummy_length=1.0):
             widths.add(round(width / fingers[name], 3))
     assert len(widths) == 1, f"fingers of unequal width in {sequence}"
     known = [length for length in lengths if length]
-    lengths = [length or min(min(known), dummy_length) for length in lengths]
+    lengths = [length or min(min(known), DUMMY_L) for length in lengths]
     return nets, gates, lengths, widths.pop()
 
 
-def group(cell, x, y, kind, islands, devices, fingers, heads_up=False, lvt=False, gap=0.7):
-    """Islands side by side from x; returns their pins together and the right edge."""
+def group(cell, x, y, kind, islands, devices, fingers, heads_up=False, lvt=False):
+    """Islands side by side from x; their pins, right edge and height."""
     pins = {"diff": [], "gate": [], "right": x, "width": 0}
     for sequence in islands:
         nets, gates, lengths, width = chain(sequence, devices, fingers)
         found = mos(cell, pins["right"], y, kind, width, nets, gates, lengths, heads_up, lvt)
         pins["diff"] += found["diff"]
         pins["gate"] += found["gate"]
-        pins["right"] = found["right"] + gap
+        pins["right"] = found["right"] + GAP
         pins["width"] = max(pins["width"], width)
-    pins["right"] -= gap
+    pins["right"] -= GAP
     return pins
 
 
-def measure(islands, devices, fingers, gap=0.7):
-    """Width and height of a group, without drawing it."""
+def measure(islands, devices, fingers):
+    """Width and height of a group, drawn aside."""
     scratch = db.Layout()
-    pins = group(scratch.create_cell("scratch"), 0, 0, "n", islands, devices, fingers, gap=gap)
+    pins = group(scratch.create_cell("scratch"), 0, 0, "n", islands, devices, fingers)
     return pins["right"], pins["width"]
 
 
@@ -338,32 +342,34 @@ def draw_ea(layout):
         return measure(plan[name], devices, fingers)
 
     x_left = TAP_W + 1.2
-    left_width = max(extent(name)[0] for name in ("pair_a", "bias_p", "logic_p", "sink_a", "logic_n"))
+    x_bias_n = x_left + extent("logic_n")[0] + 1.0
+    left_width = max([extent(name)[0] for name in ("pair_a", "bias_p", "logic_p", "sink_a")]
+                     + [x_bias_n - x_left + extent("bias_n")[0]])
     x_right = x_left + left_width + 2.2
-    right_width = max(extent(name)[0] for name in ("mirror_a", "cascode_p", "cascode_n", "bias_n"))
+    right_width = max(extent(name)[0] for name in ("mirror_a", "cascode_p", "cascode_n"))
     ring_x1 = x_right + right_width + 1.2 + TAP_W
     ring_left, ring_right = TAP_W / 2, ring_x1 - TAP_W / 2
     lane = [x_left + 0.4 + 0.8 * index for index in range(12)]
     between = [x_left + left_width + 0.6, x_left + left_width + 1.4]
 
-    # ---- stacking: channels of tracks between bands of groups
-    cursor = [TAP_W]
+    # ---- stacking: bands of groups with channels of tracks between them
+    level = TAP_W
     pins = {}
     vias = collections.defaultdict(list)
 
     def slots(count):
-        ys = [cursor[0] + MARGIN + index * PITCH for index in range(count)]
-        cursor[0] = ys[-1] + MARGIN
+        nonlocal level
+        ys = [level + MARGIN + index * PITCH for index in range(count)]
+        level = ys[-1] + MARGIN
         return ys
 
     def band(*members):
         """Groups (name, x, kind, heads_up, lvt) on one diffusion bottom."""
-        below = max(ENDCAP if up else HEAD + 0.27 for _, _, _, up, _ in members)
-        bottom = cursor[0] + below
+        nonlocal level
+        bottom = level + max(ENDCAP if up else REACH for _, _, _, up, _ in members)
         for name, x, kind, up, lvt in members:
             pins[name] = group(cell, x, bottom, kind, plan[name], devices, fingers, up, lvt)
-            top = bottom + pins[name]["width"] + (HEAD + 0.27 if up else ENDCAP)
-            cursor[0] = max(cursor[0], top)
+            level = max(level, bottom + pins[name]["width"] + (REACH if up else ENDCAP))
 
     def join(name, side, tracks):
         hook(cell, pins[name][side], tracks, vias)
@@ -382,19 +388,19 @@ def draw_ea(layout):
         return sorted(x for _, x, _, each in pins[name]["diff"] if each == net)[index]
 
     # ---- NMOS: logic, sinks with their bias, cascodes
-    c0 = slots(5)
-    band(("logic_n", x_left, "n", False, False))
-    c1 = slots(6)
-    band(("sink_b", x_left, "n", False, False), ("bias_n", x_right, "n", False, False))
+    c0 = slots(6)
+    band(("logic_n", x_left, "n", False, False), ("bias_n", x_bias_n, "n", False, False))
+    c1 = slots(7)
+    band(("sink_b", x_left, "n", False, False))
     c2 = slots(5)
     band(("sink_a", x_left, "n", True, False), ("cascode_n", x_right, "n", False, False))
     c3 = slots(5)
-    p_ring_top = cursor[0] + 0.6 + TAP_W
+    p_ring_top = level + 0.6 + TAP_W
     tap_ring(cell, 0, 0, ring_x1, p_ring_top, "p")
 
     # ---- PMOS: logic and cascodes, bias and mirror, input pair
     n_ring_bottom = p_ring_top + 0.6
-    cursor[0] = n_ring_bottom + TAP_W
+    level = n_ring_bottom + TAP_W
     c4 = slots(5)
     band(("logic_p", x_left, "p", False, False), ("cascode_p", x_right, "p", True, False))
     c5 = slots(7)
@@ -404,22 +410,22 @@ def draw_ea(layout):
     c7 = slots(4)
     band(("pair_a", x_left, "p", True, True))
     c8 = slots(2)
-    n_ring_top = cursor[0] + 0.6 + TAP_W
+    n_ring_top = level + 0.6 + TAP_W
     tap_ring(cell, 0, n_ring_bottom, ring_x1, n_ring_top, "n")
     rect(cell, NWELL, -0.18, n_ring_bottom - 0.18, ring_x1 + 0.18, n_ring_top + 0.18)
 
-    # well ties across the middle of each region, for the latch-up distance
+    # mid-region ties keep every diffusion within the 15 um latch-up distance of a tap
     tap_strip(cell, 0, ring_x1, (c1[0] + c1[-1]) / 2 - TAP_W / 2, "p")
     tap_strip(cell, 0, ring_x1, (c6[0] + c6[-1]) / 2 - TAP_W / 2, "n")
 
     # ---- hooks onto the channel tracks
     join("logic_n", "gate", {"bias_en": c0[0], "en_b": c0[1], "vcn": c0[2], "loop_en": c0[3], "len_b": c0[4]})
-    join("logic_n", "diff", {"vss": c1[0], "en_b": c1[1], "en": c1[2], "vcn": c1[3], "len_b": c1[4], "vbn": c1[5]})
-    join("sink_b", "gate", {"vbn": c1[5]})
-    join("bias_n", "gate", {"vbn": c1[5]})
+    join("bias_n", "gate", {"vbn": c0[5]})
+    join("logic_n", "diff", {"vss": c1[0], "en_b": c1[1], "en": c1[2], "vcn": c1[3], "len_b": c1[4], "vbn": c1[6]})
+    join("bias_n", "diff", {"vss": c1[0], "vcp": c1[5], "vbn": c1[6]})
+    join("sink_b", "gate", {"vbn": c1[6]})
     join("sink_b", "diff", {"fr": c2[0], "fl": c2[1], "vss": c2[3]})
     join("sink_a", "diff", {"fl": c2[1], "fr": c2[2], "vss": c2[3]})
-    join("bias_n", "diff", {"vbn": c2[0], "vcp": c2[1], "vss": c2[3]})
     join("cascode_n", "gate", {"vcn": c2[4]})
     join("sink_a", "gate", {"vbn": c3[0]})
     join("cascode_n", "diff", {"fl": c3[1], "fr": c3[2], "dl": c3[3], "out": c3[4]})
@@ -443,13 +449,13 @@ def draw_ea(layout):
     rise("inn", lane[0], c6[6], c8[0])
     rise("inp", lane[1], c6[5], c8[1])
     rise("vcn", lane[2], c0[2], c1[3], c2[4], c6[0])
-    rise("vbn", lane[3], c1[5], c3[0], c6[3])
+    rise("vbn", lane[3], c0[5], c1[6], c3[0], c6[3])
     rise("en", lane[4], c1[2], c4[2], c5[2])
     rise("en_b", lane[5], c0[1], c1[1], c4[1], c5[0])
     rise("bias_en", lane[6], c0[0], c4[0])
     rise("loop_en", lane[7], c0[3], c4[4])
     rise("len_b", lane[8], c0[4], c1[4], c5[4])
-    rise("vcp", lane[9], c4[3], c5[3])
+    rise("vcp", lane[9], c1[5], c4[3], c5[3])
     rise("ib", lane[10], c5[6], c6[2])
     rise("tail", pin_x("bias_p", "tail", -1), c6[4], c7[3])
     rise("fl", between[0], c2[1], c3[1], c7[1])
@@ -458,8 +464,6 @@ def draw_ea(layout):
     rise("out", pin_x("cascode_n", "out"), c3[4], c4[3])
     rise("pl", pin_x("cascode_p", "pl"), c4[0], c6[1])
     rise("pr", pin_x("cascode_p", "pr", -1), c4[1], c6[0], c6[2])
-    rise("vcp", pin_x("cascode_p", "pr", -1) + 0.8, c2[1], c5[3])
-    rise("vbn", pin_x("bias_n", "vbn"), c1[5], c2[0])
 
     # ---- supplies onto the rings
     to_ring("vss", c1[0], ring_left)
@@ -476,7 +480,7 @@ def draw_ea(layout):
     label(cell, "met1", ring_left, TAP_W / 2, "vss")
     named = {"bias_en": c0[0], "loop_en": c0[3], "inp": c8[1], "inn": c8[0], "out": c3[4],
              "ib": c6[2], "tail": c7[3], "fl": c3[1], "fr": c3[2], "dl": c5[5], "pl": c6[1],
-             "pr": c4[1], "vbn": c1[5], "vcn": c2[4], "vcp": c5[3], "en": c1[2], "en_b": c1[1],
+             "pr": c4[1], "vbn": c1[6], "vcn": c2[4], "vcp": c5[3], "en": c1[2], "en_b": c1[1],
              "len_b": c1[4]}
     for net, y in named.items():
         xs = vias[(y, net)]
