@@ -69,7 +69,7 @@ rinp   psrc  inp   7.5k
 * Device under test
 * ----------------------------------------------------------------------------
 
-xdut   vin 0 en inp inn out ib pgcmp
+xdut   vin 0 en inp inn out ib vin_ok pgcmp
 cout   out   0     5f
 
 .tran 1n 109u 0 2n

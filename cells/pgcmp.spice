@@ -2,7 +2,7 @@
 * pgcmp.spice: power-good comparator with hysteresis, brown-out and droop pull-downs
 * ============================================================================
 
-.subckt pgcmp vin vss bias_en inp inn out ib
+.subckt pgcmp vin vss bias_en inp inn out ib vin_ok
 
 * ----------------------------------------------------------------------------
 * Enable
@@ -194,5 +194,37 @@ xmon2 out   hold    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 
 * device, which would cost about 0.8 ns. The pair conducts about 30 uA through
 * it while a trip meets a high comparator output.
 xmon3 out   trip    vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* VIN lockout
+* ----------------------------------------------------------------------------
+
+* VIN divider against VREF, 4.7 uA at 1.8 V while enabled. uvtap reaches
+* 0.6 V at VIN of 1.555 V; while VIN is low, xmuh shorts the bottom segment,
+* and once VIN is good the segment adds 50 mV of hysteresis at VIN.
+xmuen  ut     enb     vin   vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrut   ut     uvtap   vss sky130_fd_pr__res_high_po w=0.5 l=330
+xrub   uvtap  uh      vss sky130_fd_pr__res_high_po w=0.5 l=206
+xruh   uh     vss     vss sky130_fd_pr__res_high_po w=0.5 l=11.6
+xmuh   uh     ou2     vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* pair on a 1 uA tail, 20 um^2 a device, about 1 mV of offset sigma
+xmut1  ucs    ib      vin   vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmut2  ucs    ib      vin   vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmua   ua     uvtap   ucs   ucs  sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmub   ub     inn     ucs   ucs  sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
+xmula  ua     ua      vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmulb  ub     ua      vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=4 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ou2 is high while VIN is low, and whenever the pair has no current to say otherwise
+xmug   ou2    ub      vss   vss  sky130_fd_pr__nfet_01v8 w=0.5 l=2 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmugp  ou2    ib      vin   vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmugd  ub     enb     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* vin_ok = not (ou2 or hold), so the brown-out detector's hold covers a dead pair
+xmvp1  nv     hold    vin   vin  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmvp2  vin_ok ou2     nv    vin  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmvn1  vin_ok ou2     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmvn2  vin_ok hold    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends pgcmp

@@ -6,12 +6,13 @@
 `timescale 1ns / 1ns
 
 module thrift_rail_seq #(
-    parameter int WAIT_CYCLES = 4,
+    parameter int WAIT_CYCLES = 24,
     parameter int PG_CYCLES   = 8
 ) (
     input  logic clk,
     input  logic en,
     input  logic bias_ok,
+    input  logic vin_ok,
     input  logic pg_raw,
     output logic bias_en,
     output logic loop_en,
@@ -60,13 +61,14 @@ module thrift_rail_seq #(
   // --------------------------------------------------------------------------
   // State machine reset
   // --------------------------------------------------------------------------
-  // Reset is asserted at once by enable or bias_ok low, and released through
-  // two flops, so a bias_ok edge near a clock edge never splits the state.
+  // Reset is asserted at once by enable, bias_ok or the VIN lockout low, and
+  // released through two flops, so an edge near a clock edge never splits
+  // the state.
   logic       hold_n;
   logic [1:0] ready_sync;
   logic       run_n;
 
-  always_comb hold_n = en & bias_ok;
+  always_comb hold_n = en & bias_ok & vin_ok;
 
   always_ff @(posedge gated_clk or negedge hold_n) begin
     if (!hold_n) ready_sync <= '0;
@@ -78,6 +80,9 @@ module thrift_rail_seq #(
   // --------------------------------------------------------------------------
   // Loop release
   // --------------------------------------------------------------------------
+  // The wait of 24 cycles lets a 5 us VIN edge out of a brown-out finish
+  // before the amplifier takes the gate; released mid-edge, the loop lags the
+  // rising supply and VOUT overshoots by about 50 mV at ff, 85 C.
   logic [$clog2(WAIT_CYCLES+1)-1:0] wait_count;
 
   always_ff @(posedge gated_clk or negedge run_n) begin

@@ -39,6 +39,7 @@ module seq_check;
   logic clk;
   logic en      = 1'b0;
   logic bias_ok = 1'b1;
+  logic vin_ok  = 1'b1;
   logic pg_raw  = 1'b1;
   logic bias_en;
   logic loop_en;
@@ -48,6 +49,7 @@ module seq_check;
       .clk    (clk),
       .en     (en),
       .bias_ok(bias_ok),
+      .vin_ok (vin_ok),
       .pg_raw (pg_raw),
       .bias_en(bias_en),
       .loop_en(loop_en),
@@ -147,17 +149,17 @@ module seq_check;
     longint loop_edge;
     longint first_count;
 
-    loop_edge   = edge_after(hold_up, 6);
+    loop_edge   = edge_after(hold_up, 2 + dut.WAIT_CYCLES);
     first_count = latest(edge_after(raw_up, 1), sync_edge + PERIOD, loop_edge + PERIOD);
 
     plan(BIAS, en, edge_after(enable_up, 2));
-    plan(LOOP, en && bias_ok, loop_edge);
-    plan(GOOD, en && bias_ok && pg_raw, first_count + 7 * PERIOD);
+    plan(LOOP, en && bias_ok && vin_ok, loop_edge);
+    plan(GOOD, en && bias_ok && vin_ok && pg_raw, first_count + 7 * PERIOD);
   endfunction
 
   function automatic void start_reference();
     enable_up = en ? 0 : NONE;
-    hold_up   = (en && bias_ok) ? 0 : NONE;
+    hold_up   = (en && bias_ok && vin_ok) ? 0 : NONE;
     raw_up    = pg_raw ? 0 : NONE;
     raw_down  = NONE;
     sync_edge = (en && pg_raw) ? edge_after(0, 2) : NONE;
@@ -266,7 +268,7 @@ module seq_check;
     audit();
     if (value && !en) begin
       enable_up = now();
-      if (bias_ok) hold_up = now();
+      if (bias_ok && vin_ok) hold_up = now();
       if (pg_raw) sync_edge = edge_after(now(), 2);
     end
     if (!value) sync_edge = NONE;
@@ -276,8 +278,15 @@ module seq_check;
 
   task automatic set_bias_ok(logic value);
     audit();
-    if (value && !bias_ok && en) hold_up = now();
+    if (value && !bias_ok && en && vin_ok) hold_up = now();
     bias_ok = value;
+    predict();
+  endtask
+
+  task automatic set_vin_ok(logic value);
+    audit();
+    if (value && !vin_ok && en && bias_ok) hold_up = now();
+    vin_ok = value;
     predict();
   endtask
 
@@ -569,6 +578,30 @@ module seq_check;
     bias_dip(LATE, 40_000);
     wait_for(SETTLE);
     shut_down(JUST_AFTER);
+
+    // VIN lockout while running, and with bias_ok already low
+    scene = "lockout";
+    bring_up(MIDDLE, AFTER_FALL, JUST_BEFORE);
+    for (int index = 0; index < 6; index++) begin
+      at(1, offset(index));
+      set_vin_ok(1'b0);
+      wait_for(700_000);
+      at(1, offset(index + 2));
+      set_vin_ok(1'b1);
+      wait_for(SETTLE);
+    end
+    at(1, BEFORE_FALL);
+    set_vin_ok(1'b0);
+    wait_for(200_000);
+    set_bias_ok(1'b0);
+    wait_for(300_000);
+    at(1, JUST_AFTER);
+    set_vin_ok(1'b1);
+    wait_for(400_000);
+    at(1, LATE);
+    set_bias_ok(1'b1);
+    wait_for(SETTLE);
+    shut_down(MIDDLE);
 
     scene = "end";
     audit();
