@@ -38,8 +38,8 @@ xmpc  vcp  vcp  vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1
 * Input pair
 * ----------------------------------------------------------------------------
 * 120 um^2 a device for about 2 mV offset sigma; LVT keeps the tail in saturation at ss, -40 C
-xmin  fl   inn  tail vin sky130_fd_pr__pfet_01v8_lvt w=20 l=6 nf=2 ad=2.8 as=5.6 pd=20.56 ps=41.12
-xmip  fr   inp  tail vin sky130_fd_pr__pfet_01v8_lvt w=20 l=6 nf=2 ad=2.8 as=5.6 pd=20.56 ps=41.12
+xmin  fl   inn  tail vin sky130_fd_pr__pfet_01v8_lvt w=20 l=6 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmip  fr   inp  tail vin sky130_fd_pr__pfet_01v8_lvt w=20 l=6 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * ----------------------------------------------------------------------------
 * Folded cascode
