@@ -8,7 +8,7 @@ CONFIG  := signoff/thrift_rail.toml
 CORNER  ?= tt
 BENCHES := wake stb load reg iq pd pg bias psrr pgcmp
 
-.PHONY: all deps sequencer capacitor layout test signoff main $(BENCHES) clean
+.PHONY: all deps sequencer capacitor layout test signoff main crossings $(BENCHES) clean
 
 all: sequencer capacitor layout
 
@@ -51,6 +51,10 @@ main: all deps
 
 $(BENCHES): all deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# block benches at the crossings of the ranges, extracted core, outside CI
+crossings: sequencer capacitor layout deps
+	$(PYTHON) sweep/crossings.py
 
 clean:
 	rm -rf build
