@@ -54,9 +54,9 @@ xm dr gr sr br sky130_fd_pr__pfet_01v8_lvt w={w} l={l} nf={nf}
 .ends
 
 * name     drain                gate                 source               bulk
-xtail  xdut.xloop.xea.tail  xdut.xloop.ib_ea     vin                  vin  sense_pfet     w=40 l=2
-xinn   xdut.xloop.xea.fl    xdut.inn             xdut.xloop.xea.tail  vin  sense_pfet_lvt w=20 l=6 nf=2
-xinp   xdut.xloop.xea.fr    vref                 xdut.xloop.xea.tail  vin  sense_pfet_lvt w=20 l=6 nf=2
+xtail  xdut.xloop.xea.tail  xdut.xloop.ib_ea     vin                  vin  sense_pfet     w=40 l=1
+xinn   xdut.xloop.xea.fl    xdut.inn             xdut.xloop.xea.tail  vin  sense_pfet_lvt w=30 l=4 nf=2
+xinp   xdut.xloop.xea.fr    vref                 xdut.xloop.xea.tail  vin  sense_pfet_lvt w=30 l=4 nf=2
 xsinkl xdut.xloop.xea.fl    xdut.xloop.xea.vbn   0                         sense_nfet     w=18 l=8
 xsinkr xdut.xloop.xea.fr    xdut.xloop.xea.vbn   0                         sense_nfet     w=18 l=8
 xncasl xdut.xloop.xea.dl    xdut.xloop.xea.vcn   xdut.xloop.xea.fl         sense_nfet     w=10 l=0.5

@@ -17,17 +17,18 @@ xmi3n len_b loop_en vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.1
 * ----------------------------------------------------------------------------
 * Reference and bias legs
 * ----------------------------------------------------------------------------
-* ib diode, 4 uA from the bias block, at the tail's current density
-xmpr  ib   ib   vin vin sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
-* tail, 2.5x the reference (10 uA, 5 uA a side); W/L of 20 keeps about
-* 60 mV of Vsd over Vdsat under the pair at ss, -40 C, 1.62 V
-xmpt  tail ib   vin vin sky130_fd_pr__pfet_01v8 w=40 l=2 ad=11.6 as=11.6 pd=80.58 ps=80.58
+* ib diode, 4 uA from the bias block, at the tail's current density; every
+* leg of this mirror is 1 um long so that the tail can be wide and short
+xmpr  ib   ib   vin vin sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
+* tail, 2.5x the reference (10 uA, 5 uA a side); W/L of 40 keeps about
+* 100 mV of Vsd over Vdsat under the pair at ss, -40 C, 1.62 V, low R
+xmpt  tail ib   vin vin sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 * sink bias leg, 4 uA, diode sized like the sinks
-xmpb1 vbn  ib   vin vin sky130_fd_pr__pfet_01v8 w=16 l=2 ad=4.64 as=4.64 pd=32.58 ps=32.58
+xmpb1 vbn  ib   vin vin sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmnb1 vbn  vbn  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
 * NMOS cascode gate, 2 uA in a long narrow diode, so the sinks keep about
 * 110 mV over Vdsat at every corner
-xmpb2 vcn  ib   vin vin sky130_fd_pr__pfet_01v8 w=8 l=2 ad=2.32 as=2.32 pd=16.58 ps=16.58
+xmpb2 vcn  ib   vin vin sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnc  vcn  vcn  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * PMOS cascode gate, 2 uA; xmnb2 at the length of xmnb1 so the ratio holds
 * over corners, and a narrow diode that leaves the top mirror 95 mV at ss, -40 C
@@ -37,9 +38,10 @@ xmpc  vcp  vcp  vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1
 * ----------------------------------------------------------------------------
 * Input pair
 * ----------------------------------------------------------------------------
-* 120 um^2 a device for about 2 mV offset sigma; LVT keeps the tail in saturation at ss, -40 C
-xmin  fl   inn  tail vin sky130_fd_pr__pfet_01v8_lvt w=20 l=6 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xmip  fr   inp  tail vin sky130_fd_pr__pfet_01v8_lvt w=20 l=6 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+* 120 um^2 a device for about 2 mV offset sigma; LVT and W/L of 7.5 keep the
+* common source low enough for the tail at ss, -40 C
+xmin  fl   inn  tail vin sky130_fd_pr__pfet_01v8_lvt w=30 l=4 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmip  fr   inp  tail vin sky130_fd_pr__pfet_01v8_lvt w=30 l=4 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
 
 * ----------------------------------------------------------------------------
 * Folded cascode

@@ -497,12 +497,12 @@ def draw_miller(layout):
     cell = layout.create_cell("miller")
 
     # Cc
-    side = 49.85
+    side = 54.6
     mim(cell, 0, 0, side, side)
 
-    # Rz in four segments of l = 14, joined at alternate ends
-    width, length, pitch = 1.0, 14.0, 1.5
-    x0, y0 = 53.0, 4.0
+    # Rz in four segments of l = 12, joined at alternate ends
+    width, length, pitch = 1.0, 12.0, 1.5
+    x0, y0 = side + 3.15, 4.0
     heads = [res_high_po(cell, x0 + k * pitch, y0, width, length) for k in range(4)]
     span = (x0 - 0.6, y0 - 2.68, x0 + 3 * pitch + width + 0.6, y0 + length + 2.68)
     box(cell, "rpm", x0 - 0.2, y0 - 2.28, x0 + 3 * pitch + width + 0.2, y0 + length + 2.28)
@@ -540,16 +540,16 @@ def draw_ea(layout):
         "xmi2n": ("en",    "en_b",    "vss",  0.5, 0.15),
         "xmi3p": ("len_b", "loop_en", "vin",  1,   0.35),
         "xmi3n": ("len_b", "loop_en", "vss",  0.5, 0.15),
-        "xmpr":  ("ib",    "ib",      "vin",  16,  2),
-        "xmpt":  ("tail",  "ib",      "vin",  40,  2),
-        "xmpb1": ("vbn",   "ib",      "vin",  16,  2),
+        "xmpr":  ("ib",    "ib",      "vin",  16,  1),
+        "xmpt":  ("tail",  "ib",      "vin",  40,  1),
+        "xmpb1": ("vbn",   "ib",      "vin",  16,  1),
         "xmnb1": ("vbn",   "vbn",     "vss",  8,   8),
-        "xmpb2": ("vcn",   "ib",      "vin",  8,   2),
+        "xmpb2": ("vcn",   "ib",      "vin",  8,   1),
         "xmnc":  ("vcn",   "vcn",     "vss",  0.5, 4),
         "xmnb2": ("vcp",   "vbn",     "vss",  4,   8),
         "xmpc":  ("vcp",   "vcp",     "vin",  0.5, 2),
-        "xmin":  ("fl",    "inn",     "tail", 20,  6),
-        "xmip":  ("fr",    "inp",     "tail", 20,  6),
+        "xmin":  ("fl",    "inn",     "tail", 30,  4),
+        "xmip":  ("fr",    "inp",     "tail", 30,  4),
         "xmn1":  ("fl",    "vbn",     "vss",  18,  8),
         "xmn2":  ("fr",    "vbn",     "vss",  18,  8),
         "xmn3":  ("dl",    "vcn",     "fl",   10,  0.5),
