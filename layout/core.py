@@ -126,8 +126,9 @@ def hook(cell, pins, tracks, vias=None):
     """met1 from each pin (x, low, high, net) whose net has a track, down or up to it.
 
     vias collects the via x per (track y, net), for the tracks to span. A pin that lands
-    within 0.33 of an earlier via on its track is bridged to it in met1, because a second
-    via there would break the via spacing.
+    within 0.40 of an earlier via on its track is bridged to it in met1 over the full pad
+    height, because a second via there would leave the two strips closer than the met1
+    spacing.
     """
     vias = collections.defaultdict(list) if vias is None else vias
     for x, low, high, net in pins:
@@ -135,9 +136,9 @@ def hook(cell, pins, tracks, vias=None):
             continue
         level = tracks[net]
         box(cell, "met1", x - STRIP / 2, min(low, level - 0.16), x + STRIP / 2, max(high, level + 0.16))
-        near = [other for other in vias[(level, net)] if abs(other - x) < 0.33]
+        near = [other for other in vias[(level, net)] if abs(other - x) < STRIP + 0.14]
         if near:
-            box(cell, "met1", x, level - STRIP / 2, near[0], level + STRIP / 2)
+            box(cell, "met1", x, level - 0.16, near[0], level + 0.16)
         else:
             cut(cell, "via", x, level, 0.15)
             vias[(level, net)].append(x)
