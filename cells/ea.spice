@@ -40,8 +40,8 @@ xmpc  vcp  vcp  vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1
 * ----------------------------------------------------------------------------
 * 120 um^2 a device for about 2 mV offset sigma; LVT and W/L of 7.5 keep the
 * common source low enough for the tail at ss, -40 C
-xmin  fl   inn  tail vin sky130_fd_pr__pfet_01v8_lvt w=30 l=4 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
-xmip  fr   inp  tail vin sky130_fd_pr__pfet_01v8_lvt w=30 l=4 nf=2 ad=2.9 as=2.9 pd=21.16 ps=21.16
+xmin  fl   inn  tail vin sky130_fd_pr__pfet_01v8_lvt w=30 l=4 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
+xmip  fr   inp  tail vin sky130_fd_pr__pfet_01v8_lvt w=30 l=4 nf=2 ad=4.35 as=4.35 pd=31.16 ps=31.16
 
 * ----------------------------------------------------------------------------
 * Folded cascode
