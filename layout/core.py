@@ -63,7 +63,7 @@ RISER   = 0.40    # met3
 MARGIN  = 0.45    # device edge to the first track of a channel
 GAP     = 0.70    # between islands of one group
 
-# Dummies are kept to 1 um even beside the 6 and 8 um gates. They still give
+# Dummies are kept to 1 um even beside the 4 and 8 um gates. They still give
 # the outer fingers the inner ones' diffusion and poly surroundings, and full
 # length would widen the long rows by a quarter.
 DUMMY_L = 1.0
