@@ -18,19 +18,27 @@ from meas.rawfile import MeasurementError, command_line, find_plot, read_raw
 
 # The stb transient runs at reltol 1e-5 with ngspice's default vntol, so no
 # excursion smaller than reltol * |vout| + vntol is taken as resolved.
-RELTOL            = 1e-5
-VNTOL             = 1e-6
+RELTOL             = 1e-5
+VNTOL              = 1e-6
 
-EDGE_FRACTION     = 0.01
-TAIL_FRACTION     = 0.2
-MIN_TAIL_POINTS   = 5
-MIN_POINTS_BEFORE = 8
-MIN_POINTS_AFTER  = 20
-MAX_FIT_RESIDUAL  = 0.1
+EDGE_FRACTION      = 0.01
+TAIL_FRACTION      = 0.2
+MIN_TAIL_POINTS    = 5
+MIN_POINTS_BEFORE  = 8
+MIN_POINTS_AFTER   = 20
+MAX_FIT_RESIDUAL   = 0.1
+MIN_TIME_CONSTANTS = 5.0
+
+# A two-pole fit whose zeta or margin the noise could move by more than this
+# has not resolved its faster pole. Near zeta = 1 the margin spread is the
+# tighter test, and at large zeta the zeta spread is, because the margin then
+# hardly moves with zeta and would read close to 90 deg whatever the loop.
+MAX_ZETA_SPREAD    = 0.2
+MAX_PM_SPREAD_DEG  = 1.0
 
 # Margin over the largest of N Gaussian samples, sqrt(2 ln N), so that the
 # noise of a long record is not taken for ringing.
-NOISE_MARGIN      = 1.5
+NOISE_MARGIN       = 1.5
 
 
 @dataclass
@@ -46,11 +54,12 @@ class Ringing:
     final_v: float
     sigma: float = math.nan
     omega: float = math.nan
+    slow_pole: float = math.nan
+    fast_pole: float = math.nan
+    bound_deg: float = math.nan
+    zeta_spread: float = math.nan
+    pm_spread_deg: float = math.nan
     notes: list = field(default_factory=list)
-
-    @property
-    def figure_name(self):
-        return "pm_ring_deg" if self.resolved else "pm_ring_bound_deg"
 
 
 def pm_from_zeta(zeta):
@@ -62,6 +71,10 @@ def pm_from_zeta(zeta):
 def zeta_from_ratio(ratio):
     decrement = -math.log(ratio)
     return decrement / math.hypot(math.pi, decrement)
+
+
+def zeta_from_poles(first, second):
+    return (first + second) / (2.0 * math.sqrt(first * second))
 
 
 def interval_weights(time):
@@ -171,16 +184,20 @@ def measure_ringing(time, vout, istep):
         f"{result.first_v * 1e3:+.4f} mV about the final {final:.6f} V")
 
     if result.resolved:
+        if second_size >= first_size:
+            raise MeasurementError(
+                f"the second extremum ({result.second_v * 1e3:+.4f} mV) is no smaller than "
+                "the first, so the response does not decay")
         fit_ringing(result, time_after[first:] - time_after[first], error[first:],
                     time_after[second] - time_after[first], second_size / first_size)
     else:
         ratio = floor / reference
-        result.zeta = zeta_from_ratio(ratio)
-        result.pm_deg = pm_from_zeta(result.zeta)
+        result.bound_deg = pm_from_zeta(zeta_from_ratio(ratio))
         result.notes.append(
             f"no second extremum above the {floor * 1e6:.2f} uV floor "
-            f"({100.0 * ratio:.3f} % of the first), so zeta >= {result.zeta:.3f} and "
-            "pm_ring_bound_deg is a lower bound")
+            f"({100.0 * ratio:.3f} % of the first), which alone bounds the margin at "
+            f"{result.bound_deg:.2f} deg")
+        fit_two_poles(result, time_after - time_after[0], error)
     return result
 
 
@@ -240,6 +257,125 @@ def fit_ringing(result, tau, error, half_period, ratio):
 
 
 # ----------------------------------------------------------------------------
+# Two-pole fit
+# ----------------------------------------------------------------------------
+
+def second_order_basis(natural, zeta, tau):
+    # Pair each real-pole exponential with its partner as cosh and sinh (cos and
+    # sin for a complex pair), so the basis stays independent at critical damping.
+    sigma = zeta * natural
+    if zeta >= 1.0:
+        slow = natural / (zeta + math.sqrt(zeta ** 2 - 1.0))
+        beta = sigma - slow
+        envelope = np.exp(-slow * tau)
+        if beta * tau[-1] > 1e-9:
+            even = 0.5 * envelope * (1.0 + np.exp(-2.0 * beta * tau))
+            odd = -envelope * np.expm1(-2.0 * beta * tau) * (sigma / (2.0 * beta))
+        else:
+            even, odd = envelope, sigma * tau * envelope
+    else:
+        omega = natural * math.sqrt(1.0 - zeta ** 2)
+        envelope = np.exp(-sigma * tau)
+        even = envelope * np.cos(omega * tau)
+        odd = envelope * sigma * tau * np.sinc(omega * tau / math.pi)
+    return np.column_stack((even, odd, np.ones_like(tau)))
+
+
+def fit_two_poles(result, tau, error):
+    weights = np.sqrt(interval_weights(tau))
+    size = float(np.max(np.abs(error)))
+
+    # Keep the search inside rates the record can show, to avoid overflow
+    shortest = float(np.min(np.diff(tau)))
+    limits = np.log([[1e-3 / tau[-1], 1e-3], [1e3 / shortest, 1e3]])
+
+    def solve(parameters):
+        natural, zeta = np.exp(np.clip(parameters, limits[0], limits[1]))
+        weighted = second_order_basis(natural, zeta, tau) * weights[:, None]
+        coefficients = np.linalg.lstsq(weighted, error * weights, rcond=None)[0]
+        return coefficients, weighted @ coefficients - error * weights
+
+    def residual(parameters):
+        return solve(parameters)[1]
+
+    # Slow rate from the fall to 1/e after the largest excursion
+    peak = int(np.argmax(np.abs(error)))
+    fallen = np.nonzero(np.abs(error[peak:]) < np.abs(error[peak]) / math.e)[0]
+    if len(fallen) == 0:
+        raise MeasurementError("vout does not settle after the step, so no poles can be fitted")
+    rate = 1.0 / max(tau[peak + fallen[0]] - tau[peak], tau[1])
+
+    # Start from real and complex pairs about that rate
+    best = None
+    for zeta in (0.7, 1.2, 2.0, 4.0, 8.0):
+        for rate_scale in (0.5, 1.0, 2.0):
+            slow = rate * rate_scale
+            natural = slow / zeta if zeta < 1.0 else slow * (zeta + math.sqrt(zeta ** 2 - 1.0))
+            fit = least_squares(residual, np.log([natural, zeta]), method="lm",
+                                xtol=1e-12, ftol=1e-12)
+            if fit.success and np.all(np.isfinite(fit.x)) and (
+                    best is None or fit.cost < best.cost):
+                best = fit
+    if best is None:
+        raise MeasurementError("the two-pole fit does not converge")
+
+    parameters = np.clip(best.x, limits[0], limits[1])
+    natural, zeta = (float(value) for value in np.exp(parameters))
+    coefficients, misfit = solve(parameters)
+    rms = math.sqrt(np.sum(misfit ** 2) / tau[-1])
+    relative = rms / size
+    if relative > MAX_FIT_RESIDUAL:
+        raise MeasurementError(
+            f"the two-pole fit leaves {100.0 * relative:.1f} % of the largest excursion, "
+            "so the step response is not one pole pair")
+
+    if zeta > 1.0:
+        root = math.sqrt(zeta ** 2 - 1.0)
+        result.slow_pole = natural / (zeta + root)
+        result.fast_pole = natural * (zeta + root)
+        result.zeta = zeta_from_poles(result.slow_pole, result.fast_pole)
+        settling = 1.0 / result.slow_pole
+    else:
+        result.sigma = zeta * natural
+        result.omega = natural * math.sqrt(1.0 - zeta ** 2)
+        result.zeta = zeta
+        settling = 1.0 / result.sigma
+    if tau[-1] < MIN_TIME_CONSTANTS * settling:
+        raise MeasurementError(
+            f"the two-pole fit settles with a time constant of {settling * 1e6:.4g} us, and "
+            f"the {tau[-1] * 1e6:.3f} us after the step do not hold {MIN_TIME_CONSTANTS:g} "
+            "of them, so vout has not settled")
+
+    result.pm_deg = pm_from_zeta(result.zeta)
+
+    # Spread of zeta and the margin from the noise left by the fit
+    variance = 2.0 * best.cost / max(len(tau) - 5, 1)
+    try:
+        covariance = variance * np.linalg.inv(best.jac.T @ best.jac)
+        log_spread = math.sqrt(max(covariance[1, 1], 0.0))
+    except np.linalg.LinAlgError:
+        log_spread = math.inf
+    slope = (pm_from_zeta(zeta * 1.001) - pm_from_zeta(zeta / 1.001)) / (2.0 * math.log(1.001))
+    result.zeta_spread = math.expm1(min(log_spread, 100.0))
+    result.pm_spread_deg = abs(slope) * log_spread
+    if not (result.zeta_spread <= MAX_ZETA_SPREAD and result.pm_spread_deg <= MAX_PM_SPREAD_DEG):
+        raise MeasurementError(
+            f"the two-pole fit reads zeta {zeta:.3f}, but the noise leaves zeta uncertain by "
+            f"{100.0 * result.zeta_spread:.3g} % and the margin by {result.pm_spread_deg:.3g} deg, "
+            "so the faster pole is not resolved")
+
+    if zeta > 1.0:
+        poles = (f"real poles at {result.slow_pole / (2.0 * math.pi) / 1e6:.4f} and "
+                 f"{result.fast_pole / (2.0 * math.pi) / 1e6:.4f} MHz")
+    else:
+        poles = f"a pole pair ringing at {result.omega / (2.0 * math.pi) / 1e6:.4f} MHz"
+    result.notes.append(
+        f"two-pole fit zeta {zeta:.4f} ({poles}), spread {100.0 * result.zeta_spread:.2f} % "
+        f"in zeta and {result.pm_spread_deg:.2f} deg in margin, "
+        f"offset {coefficients[2] * 1e6:+.2f} uV, residual {100.0 * relative:.3f} %")
+
+
+# ----------------------------------------------------------------------------
 # Entry points
 # ----------------------------------------------------------------------------
 
@@ -249,15 +385,15 @@ def measure(plots):
 
 
 def difference(ringing, pm_deg):
-    if ringing.resolved:
-        return (abs(ringing.pm_deg - pm_deg),
-                "pm_ring_diff_deg is |pm_ring_deg - pm_deg|")
-    return (max(0.0, ringing.pm_deg - pm_deg),
-            "pm_ring_diff_deg is the shortfall of pm_deg below pm_ring_bound_deg")
+    rule = "pm_ring_diff_deg is |pm_ring_deg - pm_deg|"
+    if pm_deg >= 90.0:
+        rule += (f". The second-order relation keeps pm_ring_deg below 90 deg, so it cannot "
+                 f"reach a pm_deg of {pm_deg:.2f}")
+    return abs(ringing.pm_deg - pm_deg), rule
 
 
 def report(ringing):
-    lines = [f"{ringing.figure_name} = {ringing.pm_deg:.2f}"]
+    lines = [f"pm_ring_deg = {ringing.pm_deg:.2f}"]
     return lines + [f"note: {note}" for note in ringing.notes]
 
 

@@ -22,7 +22,7 @@ def evaluate(path):
     figures = [("pm_deg", loop.pm_deg, 2),
                ("gm_db", loop.gm_db, 2),
                ("ugf_hz", loop.ugf_hz, 0),
-               (ringing.figure_name, ringing.pm_deg, 2),
+               ("pm_ring_deg", ringing.pm_deg, 2),
                ("pm_ring_diff_deg", spread, 2)]
     notes = loop.notes + ringing.notes + [rule]
     return ([f"{name} = {value:.{decimals}f}" for name, value, decimals in figures]

@@ -46,6 +46,10 @@ NOISE_RMS          = 2e-6
 
 RING_CASES = {"ring_66": (66.0, 1), "ring_72": (72.0, 2), "ring_over": (84.0, 3)}
 
+# Overdamped steps of known zeta, both poles inside the record and above its time step
+OVERDAMPED_HZ      = 1.5e6
+OVERDAMPED_CASES   = {"overdamped_13": (1.3, 13), "overdamped_25": (2.5, 14)}
+
 
 # ----------------------------------------------------------------------------
 # Loop responses
@@ -103,14 +107,30 @@ def ideal_loop_poles(pm_deg, crossing_hz=CROSSING_HZ):
     return np.roots([1.0, pole, gain])
 
 
-def load_step(poles, step=LOAD_STEP, noise_rms=NOISE_RMS, seed=0):
-    """vout after a ramped load step on the closed-loop output impedance s/(C(s-p1)(s-p2))."""
+def damped_poles(zeta, natural_hz):
+    natural = 2 * np.pi * natural_hz
+    return np.roots([1.0, 2 * zeta * natural, natural ** 2])
+
+
+def loop_output_zero(pm_deg, crossing_hz=CROSSING_HZ):
+    """Zero of (1/sC)/(1 + K/(s(s+a))), the output impedance of that loop, at s = -a."""
+    crossing = 2 * np.pi * crossing_hz
+    return crossing / math.tan(math.radians(90.0 - pm_deg))
+
+
+def load_step(poles, step=LOAD_STEP, noise_rms=NOISE_RMS, seed=0, zero=0.0):
+    """vout after a ramped load step on the output impedance (s+zero)/(C(s-p1)(s-p2))."""
     first, second = poles
 
     def ramp_response(elapsed):
         elapsed = np.maximum(elapsed, 0.0)
         integral = ((np.exp(first * elapsed) - 1) / first
                     - (np.exp(second * elapsed) - 1) / second) / (first - second)
+        if zero:
+            integral = integral + zero * (
+                (np.exp(first * elapsed) - 1 - first * elapsed) / first ** 2
+                - (np.exp(second * elapsed) - 1 - second * elapsed) / second ** 2
+            ) / (first - second)
         return np.real(integral)
 
     time_points = np.linspace(0.0, STEP_STOP, STEP_POINTS)
@@ -220,6 +240,10 @@ def write_cases(folder):
     for name, (pm_deg, seed) in RING_CASES.items():
         write_raw(folder / f"{name}.raw", title(name),
                   [transient_plot(*load_step(ideal_loop_poles(pm_deg), seed=seed))])
+
+    for name, (zeta, seed) in OVERDAMPED_CASES.items():
+        write_raw(folder / f"{name}.raw", title(name),
+                  [transient_plot(*load_step(damped_poles(zeta, OVERDAMPED_HZ), seed=seed))])
 
 
 if __name__ == "__main__":
