@@ -36,6 +36,9 @@ MIN_TIME_CONSTANTS = 5.0
 MAX_ZETA_SPREAD    = 0.2
 MAX_PM_SPREAD_DEG  = 1.0
 
+# Largest margin the second-order relation can express
+RELATION_LIMIT_DEG = 90.0
+
 # Margin over the largest of N Gaussian samples, sqrt(2 ln N), so that the
 # noise of a long record is not taken for ringing.
 NOISE_MARGIN       = 1.5
@@ -385,11 +388,18 @@ def measure(plots):
 
 
 def difference(ringing, pm_deg):
+    """|pm_ring_deg - pm_deg|, with pm_deg taken as at most 90 deg.
+
+    The second-order relation that turns damping into margin tends to 90 deg as zeta
+    grows, so a step cannot tell 95 from 110 deg. Above 90 deg the step is held to
+    the relation's own limit instead: a loop that really rings still shows it.
+    """
+    reachable = min(pm_deg, RELATION_LIMIT_DEG)
     rule = "pm_ring_diff_deg is |pm_ring_deg - pm_deg|"
-    if pm_deg >= 90.0:
-        rule += (f". The second-order relation keeps pm_ring_deg below 90 deg, so it cannot "
-                 f"reach a pm_deg of {pm_deg:.2f}")
-    return abs(ringing.pm_deg - pm_deg), rule
+    if pm_deg > RELATION_LIMIT_DEG:
+        rule = (f"pm_ring_diff_deg is |pm_ring_deg - {RELATION_LIMIT_DEG:.0f}|, because the "
+                f"second-order relation cannot express the pm_deg of {pm_deg:.2f}")
+    return abs(ringing.pm_deg - reachable), rule
 
 
 def report(ringing):

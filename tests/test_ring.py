@@ -238,6 +238,33 @@ def test_overdamped_loop_above_90_reads_its_margin(pm_deg):
     assert result.pm_deg == pytest.approx(pm_deg, abs=2)
 
 
+# Near 90 deg the zero sits on the second pole and the fit cannot resolve the fast pole
+@pytest.mark.parametrize("pm_deg", [95.0, 100.0, 110.0])
+def test_loop_above_90_is_held_to_the_relation_limit(pm_deg):
+    poles, zero = lead_loop(pm_deg)
+    result = ring.measure_ringing(*make_cases.load_step(poles, seed=19, zero=zero))
+    spread, rule = ring.difference(result, pm_deg)
+
+    assert spread == pytest.approx(abs(result.pm_deg - 90.0))
+    assert spread < 10
+    if pm_deg > 90.0:
+        assert "cannot express" in rule
+
+
+def test_ringing_loop_claimed_above_90_is_caught(cases):
+    result = ring.measure(read_raw(cases / "ring_66.raw"))
+    assert ring.difference(result, 110.0)[0] == pytest.approx(90.0 - result.pm_deg)
+    assert ring.difference(result, 110.0)[0] > 20
+
+
+def test_limit_applies_only_above_90(cases):
+    result = ring.measure(read_raw(cases / "ring_over.raw"))
+    below, above = ring.difference(result, 89.0), ring.difference(result, 91.0)
+    assert below[0] == pytest.approx(abs(result.pm_deg - 89.0))
+    assert above[0] == pytest.approx(abs(result.pm_deg - 90.0))
+    assert below[1] == "pm_ring_diff_deg is |pm_ring_deg - pm_deg|"
+
+
 # ----------------------------------------------------------------------------
 # Records that must fail
 # ----------------------------------------------------------------------------
