@@ -28,7 +28,8 @@ xmo2  o2    en      vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 a
 xmdio1 ib   ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdio2 ib   ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail, 4 uA
+* tail, 6 uA, sized for speed: the first stage must slew d2 some 600 mV
+* before the second stage flips, 100 mV/us falls at VOUT included
 xmt1  cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt2  cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt3  cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -37,6 +38,10 @@ xmt5  cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=
 xmt6  cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt7  cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt8  cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt9  cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt10 cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt11 cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt12 cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * second stage load, 0.5 uA
 xmgp  o2    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -59,7 +64,7 @@ xmlb3 d2    d1      vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 nf=1 ad=0.406 as=0
 
 * second stage at the load's current density, so it trips with d2 at the level of d1
 * (shorter than a load unit to keep d2 light)
-xmg   o2    d2      vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=5.3 nf=1 ad=0.203 as=0.203 pd=1.98 ps=1.98
+xmg   o2    d2      vss vss sky130_fd_pr__nfet_01v8 w=0.47 l=5.3 nf=1 ad=0.136 as=0.136 pd=1.52 ps=1.52
 
 * ----------------------------------------------------------------------------
 * Hysteresis
@@ -87,22 +92,25 @@ xmrb2 rb    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=
 xmrbi alive inn     rb  rb  sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * The threshold is an open copy of the bias core's beta multiplier (K=4,
-* same NMOS length and resistor width), with the widths scaled by 0.65 and
-* the resistor by 1/0.65. Its balance current then follows the bias core's
+* same resistor width), with the W/L scaled by 0.5 and the resistor by 2.
+* Its balance current, half the core's, goes with the square of only 39 mV
+* of Vgs difference at -40 C, so the copy is long for matching and the
+* threshold sits at half the legs' current: at 0.65 one mismatch seed in 20
+* read a live comparator as dead at ss, -40 C. Its balance current then follows the bias core's
 * own over process and temperature instead of sitting at a fixed value, and
 * alive stays high only while leg b beats the degenerated 4x copy of leg a.
 * Rescale it if the bias core's unit or resistor changes.
-xmka  na    na      vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xmkb1 alive na      ks  vss sky130_fd_pr__nfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xmkb2 alive na      ks  vss sky130_fd_pr__nfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xmkb3 alive na      ks  vss sky130_fd_pr__nfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xmkb4 alive na      ks  vss sky130_fd_pr__nfet_01v8 w=1.3 l=4 nf=1 ad=0.377 as=0.377 pd=3.18 ps=3.18
-xrk1  ks    k1      vss sky130_fd_pr__res_high_po w=0.69 l=36.15
-xrk2  k1    k2      vss sky130_fd_pr__res_high_po w=0.69 l=36.15
-xrk3  k2    k3      vss sky130_fd_pr__res_high_po w=0.69 l=36.15
-xrk4  k3    k4      vss sky130_fd_pr__res_high_po w=0.69 l=36.15
-xrk5  k4    k5      vss sky130_fd_pr__res_high_po w=0.69 l=36.15
-xrk6  k5    vss     vss sky130_fd_pr__res_high_po w=0.69 l=36.15
+xmka  na    na      vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkb1 alive na      ks  vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkb2 alive na      ks  vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkb3 alive na      ks  vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmkb4 alive na      ks  vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xrk1  ks    k1      vss sky130_fd_pr__res_high_po w=0.69 l=47
+xrk2  k1    k2      vss sky130_fd_pr__res_high_po w=0.69 l=47
+xrk3  k2    k3      vss sky130_fd_pr__res_high_po w=0.69 l=47
+xrk4  k3    k4      vss sky130_fd_pr__res_high_po w=0.69 l=47
+xrk5  k4    k5      vss sky130_fd_pr__res_high_po w=0.69 l=47
+xrk6  k5    vss     vss sky130_fd_pr__res_high_po w=0.69 l=47
 
 * power-down clamp
 xmal  alive enb     vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
@@ -126,20 +134,20 @@ xcrl  hold  vss     sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * Droop detector
 * ----------------------------------------------------------------------------
 
-* A fall of inp faster than about 0.8 V/us at VOUT takes out low about 7 ns
+* A fall of inp faster than about 1.8 V/us at VOUT takes out low a few ns
 * into the fall, long before the input stage can decide. The capacitor current
 * runs through a common gate whose gate is boosted by a local inverting stage,
 * so sense stays nearly still and C*dV/dt reaches drop. drop falls once that
-* current exceeds the margin of the drop load over the sense sink (0.14 uA).
+* current exceeds the margin of the drop load over the sense sink (0.64 uA).
 
 * sink bias, two stacked units for 0.25 uA
 xmdb1 legm   ib      vin   vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdb2 dbias  ib      legm  vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdbd dbias  dbias   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* coupling capacitor, 0.31 pF, metal 3 plate on inp to keep its substrate
+* coupling capacitor, 0.62 pF, metal 3 plate on inp to keep its substrate
 * capacitance off sense
-xcds  sense  inp     sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
+xcds  sense  inp     sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
 
 * sense sink, 0.36 uA
 xmss  sense  dbias   vss   vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
@@ -155,8 +163,10 @@ xmbs1 boost  boost   bmid  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218
 xmbs2 bmid   bmid    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmba  boost  sense   vss   vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* drop load, 0.5 uA
-xmdl  drop   ib      vin   vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* drop load, 1 uA: its 0.64 uA margin over the sense sink sets the trip near
+* 1.8 V/us at VOUT and stays well clear of the units' mismatch
+xmdl1 drop   ib      vin   vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmdl2 drop   ib      vin   vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * The clamp takes the load's margin at rest and holds drop about one replica
 * diode below VIN, so the trip pull-up sits just under its threshold at every
