@@ -1,19 +1,23 @@
-thrift-rail power-good under a fast load step: 0 to 2 mA in 10 ns, VOUT unforced
+thrift-rail power-good under fast load steps: small steps that must keep it, 0 to 2 mA that must drop it
 * ============================================================================
-* droop.sp: time that power-good stays high below 90 %
+* droop.sp: power-good through 10 ns load steps, VOUT unforced
 * ============================================================================
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/thrift_rail.spice
 .param vdd=1.8
 
 * ----------------------------------------------------------------------------
-* Supply, reference and load step at 12 us
+* Supply, reference and load steps
 * ----------------------------------------------------------------------------
+* 0 to 0.2 mA at 14 us and 0.1 to 0.4 mA at 24 us must leave power-good
+* high; 0.1 to 1 mA at 34 us and 0 to 2 mA at 46 us take VOUT below 90 %,
+* and power-good must be low before it gets there
 vsup  vsup 0 pwl(0 0 1u {vdd})
 rsup  vsup vin 0.2
 vrefs vrefs 0 0.6
 rref  vrefs vref 5k
-iload vout 0 pwl(0 0 12u 0 12.01u 2m)
+iload vout 0 pwl(0 0 14u 0 14.01u 0.2m 20u 0.2m 21u 0.1m 24u 0.1m 24.01u 0.4m
++                30u 0.4m 31u 0.1m 34u 0.1m 34.01u 1m 40u 1m 42u 0 46u 0 46.01u 2m)
 
 * ----------------------------------------------------------------------------
 * Enable
@@ -32,17 +36,36 @@ xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok vin_ok thrift_rail
 .control
 set num_threads=1
 save v(vout) v(vin) v(pg) v(pg_raw)
-tran 1n 20u
-meas tran vin_op find v(vin) at=11.9u
+tran 1n 52u
+meas tran vin_op find v(vin) at=13.9u
 let half = vin_op/2
-meas tran pg_before avg v(pg) from=11u to=12u
+meas tran pg_before avg v(pg) from=13u to=14u
 if pg_before lt half
-  echo "Error: power-good was not high before the load step"
+  echo "Error: power-good was not high before the load steps"
 end
+
+* power-good high while VOUT is below 90 %
 let false_high = (v(pg) gt half) * (v(vout) lt 1.08)
-meas tran false_high_s integ false_high from=1.5u to=20u
-meas tran vout_dip min v(vout) from=12u to=20u
+meas tran false_high_s integ false_high from=1.5u to=52u
 let false_high_ns = false_high_s*1e9
-print false_high_ns vout_dip
+
+* Power-good low through the small steps. A step whose dip reaches the
+* falling point (91 % at the slowest seed) is not one power-good must ride.
+let pg_low = v(pg) lt half
+let false_low_ns = 0
+foreach start 14 24
+  let tstart = $start*1e-6
+  let tstop = tstart + 6e-6
+  meas tran dip min v(vout) from=$&tstart to=$&tstop > /dev/null
+  meas tran low_s integ pg_low from=$&tstart to=$&tstop > /dev/null
+  echo "step at $start us: VOUT dip $&dip V, power-good low $&low_s s"
+  if dip lt 1.092
+    echo "Error: the step at $start us took VOUT below the falling point"
+  end
+  let false_low_ns = false_low_ns + low_s*1e9
+end
+
+meas tran vout_dip min v(vout) from=46u to=52u
+print false_high_ns false_low_ns vout_dip
 .endc
 .end

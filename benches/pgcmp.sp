@@ -1,4 +1,4 @@
-power-good comparator: trips, hysteresis, delay, droop, supply current and brown-out
+power-good comparator: trips, hysteresis, delay, droop, current, brown-out and VIN lockout
 * ============================================================================
 * pgcmp.sp: power-good comparator block testbench
 * ============================================================================
@@ -6,41 +6,43 @@ power-good comparator: trips, hysteresis, delay, droop, supply current and brown
 .param vdd=1.8
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/pgcmp.spice
+.include ../cells/bias.spice
+.include ../cells/ea.spice
 
 .param vref       = 0.6
 .param t_triangle = 13u
 .param t_droop    = 64.2u
-.param t_ibramp   = 65u
 .param t_brownout = 80u
 .param t_off      = 105u
+.param t_sweep    = 112u
 
 * ----------------------------------------------------------------------------
 * Supply and enable
 * ----------------------------------------------------------------------------
 
-* VIN falls to 1.0 V and back during the brown-out, bias_en follows it
-vvin   vin   0     pwl(0 {vdd} {t_brownout} {vdd} {t_brownout+10u} 1.0 {t_brownout+20u} {vdd})
+* VIN falls to 1.0 V during the brown-out, bias_en follows it; after a
+* power-down and a new enable, VIN sweeps to 1.45 V and back at 20 mV/us
+vvin   vin   0     pwl(0 {vdd} {t_brownout} {vdd} {t_brownout+10u} 1.0 {t_brownout+20u} {vdd}
++                      {t_sweep} {vdd} {t_sweep+17.5u} 1.45 {t_sweep+35u} {vdd})
 vensrc ensrc 0     pwl(0 0 3u 0 3.005u {vdd}
 +                      {t_brownout} {vdd} {t_brownout+10u} 1.0 {t_brownout+20u} {vdd}
-+                      {t_off} {vdd} {t_off+5n} 0)
++                      {t_off} {vdd} {t_off+5n} 0 {t_off+3u} 0 {t_off+3.005u} {vdd})
 ren    ensrc en    1k
 
+* the comparator's own supply current
+vmc    vin   vinc  0
+
 * ----------------------------------------------------------------------------
-* Reference sink
+* Reference current from the bias block
 * ----------------------------------------------------------------------------
 
-* NMOS mirror from an ideal 1 uA in place of the bias block. The reference
-* is off with bias_en low, ramps down to find the pull-down threshold, and
-* collapses in 1 us once VIN has fallen 60 % of the way during the brown-out.
-vaux   aux   0     1.8
-iref   aux   nref  pwl(0 0 3u 0 3.1u 1u
-+                      {t_ibramp} 1u {t_ibramp+10u} 0.2u {t_ibramp+12u} 1u
-+                      {t_brownout+6u} 1u {t_brownout+7u} 0
-+                      {t_brownout+15u} 0 {t_brownout+20u} 1u
-+                      {t_off} 1u {t_off+5n} 0)
-xnr    nref  nref  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xns    ibs   nref  0 0 sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-vib    ib    ibs   0
+* the bias block as in the macro, its amplifier sink loaded by the amplifier
+xbias  vin 0 en iea ib bias_ok bias
+xea    vin 0 en en vref_a vref_a gate_a iea ea
+vrefa  vref_a 0 {vref}
+cgate  gate_a 0 1p
+cok    bias_ok 0 5f
+vib    ibs   ib    0
 
 * ----------------------------------------------------------------------------
 * Inputs
@@ -69,11 +71,12 @@ rinp   psrc  inp   7.5k
 * Device under test
 * ----------------------------------------------------------------------------
 
-xdut   vin 0 en inp inn out ib vin_ok pgcmp
+xdut   vinc 0 en inp inn out ibs vin_ok pgcmp
+cvok   vin_ok 0 5f
 cout   out   0     5f
 
-.tran 1n 109u 0 2n
-.save v(vin) v(out) v(inp) v(inn) i(vvin) i(vib) v(xdut.cs)
+.tran 1n 150u 0 2n
+.save v(vin) v(out) v(inp) v(inn) v(vin_ok) i(vmc) i(vib) v(xdut.cs)
 +     @m.xdut.xmt1.msky130_fd_pr__pfet_01v8_lvt[id]
 
 .control
@@ -111,14 +114,14 @@ let droop_delay_ns = 1e9 * (t_droop_out - 64.2e-6)
 meas tran droop_hold_v min v(out) from=64.45u to=64.9u
 
 * ---- supply current, on in both output states, off before and after
-meas tran i_low  avg i(vvin) from=7u to=8u
-meas tran i_high avg i(vvin) from=9.5u to=10u
-meas tran i_off1 avg i(vvin) from=1u to=3u
-meas tran i_off2 avg i(vvin) from=107u to=109u
-let icc_ua  = -1e6 * (i_low + i_high - abs(i_low - i_high)) / 2
-let ioff_na = -1e9 * (i_off1 + i_off2 - abs(i_off1 - i_off2)) / 2
+meas tran i_low  avg i(vmc) from=7u to=8u
+meas tran i_high avg i(vmc) from=9.5u to=10u
+meas tran i_off1 avg i(vmc) from=1u to=3u
+meas tran i_off2 avg i(vmc) from=106u to=108u
+let icc_ua  = 1e6 * (i_low + i_high + abs(i_low - i_high)) / 2
+let ioff_na = 1e9 * (i_off1 + i_off2 + abs(i_off1 - i_off2)) / 2
 meas tran out_off1 max v(out) from=1u to=3u
-meas tran out_off2 max v(out) from=107u to=109u
+meas tran out_off2 max v(out) from=106u to=108u
 let out_off_v = (out_off1 + out_off2 + abs(out_off1 - out_off2)) / 2
 
 * ---- tail headroom with inp in regulation
@@ -126,10 +129,9 @@ meas tran v_cs find v(xdut.cs) at=79u
 meas tran v_in find v(vin) at=79u
 let tail_vsd_v = v_in - v_cs
 
-* ---- reference current at which the pull-down takes the output low
-meas tran t_ib when v(out)=vhalf fall=1 from=65u to=75u
-meas tran i_ib find i(vib) at=t_ib
-let ib_trip_ua = 1e6 * i_ib
+* ---- reference current from the bias block in regulation
+meas tran i_ref find i(vib) at=79u
+let ib_ua = 1e6 * i_ref
 
 * ---- brown-out, time out stays high once the tail is below half
 meas tran itail0 find itail at=79u
@@ -143,7 +145,17 @@ meas tran t_back when v(out)=vhalf rise=1 from=$&t_rec to=105u
 let recover_us = 1e6 * (t_back - t_rec)
 
 print rise_mv fall_mv hyst_mv delay_ns out_en_v icc_ua ioff_na out_off_v
-print tail_vsd_v ib_trip_ua brownout_high_ns recover_us
+* ---- VIN lockout on the slow sweep
+meas tran ok_before find v(vin_ok) at=111.9u
+if ok_before lt 0.9
+  echo "Error: vin_ok was not high before the VIN sweep"
+end
+meas tran t_uv_fall when v(vin_ok)=vhalf fall=1 from=112u to=130u
+meas tran uvlo_fall_v find v(vin) at=t_uv_fall
+meas tran t_uv_rise when v(vin_ok)=vhalf rise=1 from=130u to=150u
+meas tran uvlo_rise_v find v(vin) at=t_uv_rise
+
+print tail_vsd_v ib_ua brownout_high_ns recover_us uvlo_fall_v uvlo_rise_v
 print droop_delay_ns droop_hold_v
 .endc
 .end

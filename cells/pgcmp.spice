@@ -138,19 +138,19 @@ xcrl  hold  vss     sky130_fd_pr__cap_mim_m3_1 w=7 l=7
 * into the fall, long before the input stage can decide. The capacitor current
 * runs through a common gate whose gate is boosted by a local inverting stage,
 * so sense stays nearly still and C*dV/dt reaches drop. drop falls once that
-* current exceeds the margin of the drop load over the sense sink (0.64 uA).
+* current exceeds the margin of the drop load over the sense sink (0.3 uA).
 
 * sink bias, two stacked units for 0.25 uA
 xmdb1 legm   ib      vin   vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdb2 dbias  ib      legm  vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdbd dbias  dbias   vss   vss sky130_fd_pr__nfet_01v8 w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* coupling capacitor, 0.62 pF, metal 3 plate on inp to keep its substrate
-* capacitance off sense
-xcds  sense  inp     sky130_fd_pr__cap_mim_m3_1 w=17.7 l=17.7
+* coupling capacitor, 0.31 pF, metal 3 plate on inp to keep its substrate
+* capacitance off sense; a larger one outruns the boost stage
+xcds  sense  inp     sky130_fd_pr__cap_mim_m3_1 w=12.5 l=12.5
 
-* sense sink, 0.36 uA
-xmss  sense  dbias   vss   vss sky130_fd_pr__nfet_01v8 w=3 l=2 nf=1 ad=0.87 as=0.87 pd=6.58 ps=6.58
+* sense sink, 0.2 uA
+xmss  sense  dbias   vss   vss sky130_fd_pr__nfet_01v8 w=1.6 l=2 nf=1 ad=0.464 as=0.464 pd=3.78 ps=3.78
 
 * common gate into drop
 xmcg  drop   boost   sense vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.5 nf=1 ad=0.145 as=0.145 pd=1.58 ps=1.58
@@ -163,10 +163,9 @@ xmbs1 boost  boost   bmid  vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218
 xmbs2 bmid   bmid    vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmba  boost  sense   vss   vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* drop load, 1 uA: its 0.64 uA margin over the sense sink sets the trip near
-* 1.8 V/us at VOUT and stays well clear of the units' mismatch
-xmdl1 drop   ib      vin   vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmdl2 drop   ib      vin   vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* drop load, 0.5 uA: its 0.3 uA margin over the sense sink sets the trip near
+* 1.8 V/us at VOUT, above a 0 to 0.4 mA step and well clear of mismatch
+xmdl  drop   ib      vin   vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * The clamp takes the load's margin at rest and holds drop about one replica
 * diode below VIN, so the trip pull-up sits just under its threshold at every
