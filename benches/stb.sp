@@ -3,6 +3,10 @@ thrift-rail loop gain: Middlebrook injection at the divider tap, Miller loop clo
 * stb.sp: double injection, small load step, raw file for meas/stb.py
 * ============================================================================
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
+* blocks that stay schematic in the drawn core's configuration
+.include ../cells/pass.spice
+.include ../cells/div.spice
+.include ../cells/pgcmp.spice
 .include ../cells/thrift_rail.spice
 .param vdd=1.8
 .param iload=0

@@ -29,11 +29,12 @@ MIN_POINTS_AFTER   = 20
 MAX_FIT_RESIDUAL   = 0.1
 MIN_TIME_CONSTANTS = 5.0
 
-# A two-pole fit whose zeta or margin the noise could move by more than this
-# has not resolved its faster pole. Near zeta = 1 the margin spread is the
-# tighter test, and at large zeta the zeta spread is, because the margin then
-# hardly moves with zeta and would read close to 90 deg whatever the loop.
-MAX_ZETA_SPREAD    = 0.2
+# A two-pole fit whose margin the noise could move by more than a degree is
+# not read. Near zeta = 1 that is the binding test. At large zeta the margin
+# hardly moves with zeta, so a fast pole beyond the time step would read close
+# to 90 deg whatever the loop; such a pole leaves zeta unknown to more than a
+# factor of two, and that fails too.
+MAX_ZETA_SPREAD    = 1.0
 MAX_PM_SPREAD_DEG  = 1.0
 
 # Largest margin the second-order relation can express
