@@ -208,9 +208,11 @@ xmon3 out   trip    vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 
 * VIN lockout
 * ----------------------------------------------------------------------------
 
-* VIN divider against VREF, 4.7 uA at 1.8 V while enabled. uvtap reaches
-* 0.6 V at VIN of 1.555 V; while VIN is low, xmuh shorts the bottom segment,
-* and once VIN is good the segment adds 50 mV of hysteresis at VIN.
+* VIN divider against VREF, 4.7 uA at 1.8 V while enabled. The lockout
+* releases near 1.58 V and holds again near 1.53 V: while VIN is low, xmuh
+* shorts the bottom segment, and once VIN is good the segment adds the
+* hysteresis. Both points sit between 1.41 V, where the amplifier stops
+* regulating at ss, -40 C, and the specification's 1.62 V.
 xmuen  ut     enb     vin   vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xrut   ut     uvtap   vss sky130_fd_pr__res_high_po w=0.5 l=330
 xrub   uvtap  uh      vss sky130_fd_pr__res_high_po w=0.5 l=206

@@ -6,7 +6,8 @@ thrift-rail design review table
 ===========
 
 The plan was reviewed before design work, and a second reading of the plan and the
-specification added three cases (S1 to S3). The table below gives each finding with its
+specification added three cases (S1 to S3). A review of the first landing added L1 to L9, each
+shown by a short run of the landed testbenches. The table below gives each finding with its
 failing case, its severity, the fix that the design carries and the test or run that covers
 it. "Pending" names the part that will cover a finding once it is built, and every such part
 is listed in ``signoff/pending``.
@@ -118,3 +119,75 @@ is listed in ``signoff/pending``.
        flops on the gated clock. ``pg_raw`` is synchronised into the debounce count too.
      - Sequencer self-check in pytest; the two release cycles are inside the wake row's
        figure.
+   * - L1
+     - Enable high through a VIN ramp of 5 to 100 us: the loop is released at 0.9 V of VIN,
+       the amplifier cannot lift the gate below about 1.45 V, and VOUT follows VIN to 1.43 V.
+     - serious
+     - A VIN lockout against VREF in ``pgcmp`` (``vin_ok``) holds the sequencer's state machine in
+       reset below 1.53 V and releases it at 1.58 V (pgcmp bench, every corner). The amplifier
+       regulates from 1.41 V at ss, -40 C. The loop is released 24 cycles after the reset lifts,
+       so it never meets the rest of a 5 us VIN edge.
+     - modes bench (ramps of 5, 20 and 100 us, sequencer running), rows modes_peak,
+       modes_pg_false_high and modes_recovery at 0 and 1 mA, every corner; rows lockout_rise and
+       lockout_fall; the sequencer self-check's lockout scenes.
+   * - L2
+     - Brown-out of VIN to 1.0 V and back with enable high: the loop stays released, the gate
+       rails low and VOUT rides VIN to 1.55 V on the recovery.
+     - serious
+     - The lockout of L1 drops loop_en, the gate clamp and VOUT pull-down act, and an ordinary
+       wake follows once VIN is back.
+     - modes bench, brown-outs to 1.3, 1.0 and 0.7 V with 5 us edges, rows as for L1.
+   * - L3
+     - VIN at 0.7 V: loop_en is low but the amplifier keeps sinking from the gate, the clamp
+       cannot hold it, and VOUT stays at VIN.
+     - serious
+     - loop_en enters ``ea`` through its own inverter and cuts the NMOS cascodes (xmsn3 pulls vcn
+       to VSS), so the output stops sinking and the clamp holds the gate at VIN.
+     - modes bench prints the gate and VOUT in the 0.7 V dip (gate at or above VIN, VOUT within
+       2 mV of ground at every corner).
+   * - L4
+     - Operating points at 0 and 2 mA: tail 9 mV over Vdsat and mirror in triode at ss, -40 C,
+       sinks 15 to 19 mV at ff, 85 C, the vcp leg off by a length mismatch.
+     - serious
+     - Tail W/L of 40 at l = 1 um with its mirror legs, pair W/L of 7.5 at the same area, vcp leg
+       matched in length, longer cascode bias diodes.
+     - ea bench (replica devices read each signal-path device's Vds over Vdsat on the extracted
+       cell), row ea_headroom at every corner; the crossings sweep records the table at six
+       crossings.
+   * - L5
+     - Power-good rising point at ss, -40 C over 20 seeds: mean 94.31 %, mean + 3 sigma 95.11 %.
+     - serious
+     - The tap moved to 14 of 26 units. A tap centred at 92.5 % left the falling point 15 mV
+       above 1.08 V, too close for the comparator on a 100 mV/us fall, so the rising point now
+       reads 93.7 to 93.8 % and at most 94.4 % over 20 seeds at each corner.
+     - pg bench with 20 seeds at tt, ss_cold and ff_hot (rows pg_rise_mm and pg_false_high_mm).
+   * - L6
+     - A 0 to 0.2 mA step in 10 ns keeps VOUT at 93.8 % but drops power-good for 1.08 us.
+     - moderate
+     - Droop threshold raised from 0.8 to 1.8 V/us with a 0.3 uA margin against mismatch.
+       Power-good now rides 0 to 0.2 mA and 0.1 to 0.4 mA. A 0.1 to 1 mA step takes VOUT below
+       90 %, so power-good must fall there. The 0 to 2 mA step now leaves power-good high for 0.8 to
+       1.4 ns below 90 % through the testbench's sequencer path, after three recorded attempts.
+     - droop bench, rows pg_false_low_step (met) and pg_false_high_step (unmet, listed in
+       ``signoff/pending``).
+   * - L7
+     - At 1 and 2 mA the step is overdamped and the ringing check compares a bound, reading 0.
+     - moderate
+     - An overdamped two-pole fit reads zeta at every load. Above 90 degrees, which the
+       second-order relation cannot express, the loop-gain margin is held to 90 degrees.
+     - pytest (overdamped steps at zeta 1.3 and 2.5, loops of 95 to 110 degrees, a ringing loop
+       claimed at 110 degrees), rows pm_ring and pm_ring_extracted at every load.
+   * - L8
+     - A 2 mA to 0 release in 10 ns peaks VOUT at 1.41 V.
+     - moderate
+     - None required by a row; the figures are recorded for the datasheet.
+     - edges bench, 10 ns, 1 us and 10 us edges at every corner (figures only).
+   * - L9
+     - The comparator bench runs on an ideal 1 uA, and the amplifier and comparator exceed their
+       budgets at ff, 85 C; plain runs lacked the kit's start-up lines.
+     - minor
+     - The comparator bench takes its current from the bias block, loaded by the amplifier. The
+       amplifier draws about 31 uA at ff, 85 C. The comparator draws 24 uA there, over its 10 uA,
+       because it now carries the lockout (4.7 uA of divider and 1.5 uA) and a 6 uA tail for
+       speed. The crossings sweep sets the kit's start-up lines.
+     - pgcmp bench at every corner (icc_ua); iq row at tt; the crossings sweep.

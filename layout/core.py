@@ -501,8 +501,8 @@ def draw_miller(layout):
     side = 54.6
     mim(cell, 0, 0, side, side)
 
-    # Rz in four segments of l = 12, joined at alternate ends
-    width, length, pitch = 1.0, 12.0, 1.5
+    # Rz in four segments of l = 10.4, joined at alternate ends
+    width, length, pitch = 1.0, 10.4, 1.5
     x0, y0 = side + 3.15, 4.0
     heads = [res_high_po(cell, x0 + k * pitch, y0, width, length) for k in range(4)]
     span = (x0 - 0.6, y0 - 2.68, x0 + 3 * pitch + width + 0.6, y0 + length + 2.68)
@@ -513,14 +513,17 @@ def draw_miller(layout):
         box(cell, "met1", low[0], low[1], high[2], low[1] + 0.6)
     ring(cell, *span, "p")
 
-    # mid: Cc's bottom plate to the first segment's lower head
+    # mid: Cc's top plate to the first segment's lower head. The bottom plate's
+    # capacitance to the substrate goes on vout, where it is lost in 200 pF; on
+    # mid it made a pole with Rz near 30 MHz and cost 3 dB of gain margin.
     mid = heads[0][0]
     mid_x, mid_y = (mid[0] + mid[2]) / 2, mid[1] + 0.4
-    stack(cell, mid_x, mid_y, "met1", "met3")
-    box(cell, "met3", side, mid_y - 0.25, mid_x + 0.25, mid_y + 0.25)
+    stack(cell, mid_x, mid_y, "met1", "met4")
+    box(cell, "met4", side - 0.4, mid_y - 0.3, mid_x + 0.3, mid_y + 0.3)
 
-    # ports
-    label(cell, "met4", side / 2, side / 2, "vout")
+    # ports, vout on a tab of the bottom plate
+    box(cell, "met3", side / 2 - 1.0, -2.0, side / 2 + 1.0, 0.0)
+    label(cell, "met3", side / 2, -1.0, "vout")
     gate = heads[3][0]
     label(cell, "met1", (gate[0] + gate[2]) / 2, gate[1] + 0.3, "gate")
     return cell

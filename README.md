@@ -6,7 +6,8 @@ of 1.62 to 1.98 V for loads of 0 to 2 mA between -40 and 85 C, on a 200 pF on-ch
 A PMOS pass device is driven by a PMOS-input folded-cascode error amplifier and compensated by a
 Miller capacitor with a series nulling resistor from VOUT to the pass gate. With enable low, VOUT is
 pulled to ground, the pass gate is tied to VIN and no block draws bias. A SystemVerilog sequencer
-wakes the bias, releases the loop and debounces power-good. Stability is shown by loop gain measured
+wakes the bias, releases the loop and debounces power-good. A VIN lockout holds the loop off
+below about 1.53 V, so that VOUT cannot follow a low supply up. Stability is shown by loop gain measured
 inside the closed loop, by Middlebrook double injection at the divider tap with the Miller loop left
 closed.
 
@@ -23,26 +24,29 @@ closed.
  bias_en bias_ok│     │     VREF 0.6 V       │  │ Cc + Rz ├── gate  │
                 │     │                      fb └────┬────┘         │
                 │     │                 ┌────┴───────┴─┐   VOUT ────┴──┬── 200 pF MIM
-                │     │       pgtap ◄───┤ div, 28 units├───────────────┤
+                │     │       pgtap ◄───┤ div, 26 units├───────────────┤
           ┌─────▼─────┴─┐               └──────────────┘               └── load 0 to 2 mA
-          │ pgcmp       │◄── VREF
-          └─────┬───────┘ pg_raw
+          │ pgcmp, VIN  │◄── VREF
+          │ lockout     │
+          └─────┬───────┘ pg_raw, vin_ok
           ┌─────▼────────────────┐   CLK 10 MHz, EN
           │ thrift_rail_seq (SV) ├──► bias_en, loop_en, PG
           └──────────────────────┘
 ```
 
 The leaf blocks are hand-written SPICE subcircuits in `cells/`, one a file. The parent
-`cells/thrift_rail.spice` wires them with the output capacitor and estimated wire loads.
+`cells/thrift_rail.spice` wires them with the output capacitor and estimated wire loads, with ports
+`vin vss vref bias_en loop_en vout pg_raw bias_ok vin_ok`. The sequencer's state machine is held in
+reset until both `bias_ok` and `vin_ok` are high, and it releases the loop 24 cycles later.
 
 | cell     | ports                                        | function                                               |
 |----------|----------------------------------------------|--------------------------------------------------------|
 | `bias`   | `vin vss bias_en ib_ea ib_cmp bias_ok`       | beta-multiplier with start-up, sinks 4 uA and 1 uA, raises bias_ok |
-| `ea`     | `vin vss bias_en inp inn out ib`             | folded cascode, pfet_01v8_lvt pair, 10 uA tail          |
+| `ea`     | `vin vss bias_en loop_en inp inn out ib`     | folded cascode, pfet_01v8_lvt pair, 10 uA tail; loop_en low stops its output sinking |
 | `pass`   | `vin vss gate vout loop_en`                  | 560/0.25 um PMOS, gate clamp and VOUT pull-down         |
-| `miller` | `vout gate`                                  | 5.0 pF MIM in series with 18.6 kohm res_high_po         |
-| `div`    | `vout pgtap fb vss`                          | 28 res_high_po units, fb at unit 14, pgtap at unit 15   |
-| `pgcmp`  | `vin vss bias_en inp inn out ib`             | power-good comparator, 2 mV hysteresis, brown-out and droop pull-downs |
+| `miller` | `vout gate`                                  | 6.0 pF MIM in series with 16 kohm res_high_po           |
+| `div`    | `vout pgtap fb vss`                          | 26 res_high_po units, fb at unit 13, pgtap at unit 14   |
+| `pgcmp`  | `vin vss bias_en inp inn out ib vin_ok`      | power-good comparator (1.5 mV hysteresis, brown-out and droop pull-downs) and the VIN lockout (vin_ok, 1.58 V up, 1.53 V down) |
 | `cout`   | `vout vss`                                   | 110 MIM units of 30 x 30 um, written by `cells/cout.py` |
 
 ## 2. Results

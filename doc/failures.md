@@ -144,3 +144,79 @@ tripped at ff_hot, so the stack is short. Clamping the detector node to VIN in p
 87 nA at ff_hot, so it is pulled to VSS instead. Drain-voltage effects on a narrow trip pull-up
 raised its rest current at ff_hot close to its sink, which a 1 um clamp pair and a larger sink
 fixed.
+
+## 22. VOUT follows VIN up before the amplifier regulates
+
+With enable high through a VIN ramp or a brown-out, the loop was released at about 0.9 V of VIN,
+but the amplifier could not lift the pass gate below 1.3 to 1.4 V, so VOUT followed VIN to 1.43 V
+(1.55 V after a brown-out). At a VIN of 0.7 V the amplifier kept sinking from the gate even with
+loop_en low. The power-good comparator now carries a VIN lockout against VREF, which holds the
+sequencer's state machine in reset below about 1.53 V and releases it near 1.58 V, and loop_en low
+cuts the amplifier's NMOS cascodes, so the gate clamp holds at any VIN.
+
+## 23. Overshoot when the loop is released on a rising VIN edge
+
+Released 0.6 us after the lockout, the loop met the last 1.5 us of a 5 us VIN edge out of a
+brown-out. It lags a supply that rises at 0.2 V/us by about 40 mV, and VOUT peaked at 1.253 V at
+ff, 85 C with no load. The sequencer now waits 24 cycles instead of 4 before it releases the loop.
+The wake-up grew by 2 us, to 7.4 us at ss, -40 C.
+
+## 24. Amplifier devices out of saturation at the corners
+
+The tail had 9 mV of Vsd over Vdsat at ss, -40 C, the top mirror was in triode there, and the sinks
+had 14 mV at ff, 85 C. A first resize fixed the three corners. The crossings sweep then showed the
+tail at 18 mV at ss, -40 C with low resistors, where the bias current is highest. The tail is now
+W/L of 40 at l = 1 um, the pair W/L of 7.5 at the same area, the vcp leg's mirror matched in length,
+and the cascode bias diodes are longer. Every device keeps at least 59 mV at the corners and the
+crossings (ea bench).
+
+## 25. Gain margin of 9.7 dB at 2 mA after the resize
+
+A wider input pair and a faster top mirror raised the amplifier's transconductance above the
+Rz zero, and the gain margin at 2 mA fell to 9.7 dB. The pair went back to the same gate area at
+a lower W/L, which brought it to 11.7 dB, but the crossing ff, -40 C, 1.98 V read 10.2 dB. Rz is now
+16 kohm with Cc of 6 pF, which gives at least 12 dB on the schematic and 55 degrees at no load.
+
+## 26. Power-good high below 90 % with the rising point centred
+
+A 22-unit divider put the rising point at 92.6 % but the falling point at 1.095 V, only 15 mV
+above 1.08 V. On a 100 mV/us fall the comparator's first stage must slew its output about 650 mV
+before the second stage flips, about 210 ns at ss, -40 C, and power-good stayed high for up to
+112 ns below 90 %. The tap is now at 14 of 26 units (rising point 93.8 %, at most 94.4 % over 20
+seeds at every corner) and the pair's tail is 6 uA.
+
+## 27. Power-good comparator dead at one seed in twenty at ss, -40 C
+
+With one mismatch seed the brown-out detector read a live comparator as dead and the droop
+detector's trip stuck high. The lockout then never released and the regulator did not start.
+The detector's open copy of the bias core balanced at 0.65 of the legs' current, and its balance
+current goes with the square of a 39 mV Vgs difference, so its spread was about 13 % a sigma. The
+copy now balances at half the legs' current with long devices. The droop detector's load exceeded
+its sense sink by 0.14 uA of 0.5 uA, about two sigma of the units' mismatch, and now by 0.3 uA.
+
+## 28. Droop threshold against the 10 ns step (unmet)
+
+The droop detector tripped at about 0.8 V/us, so a 0 to 0.2 mA step dropped power-good for 1.1 us
+with VOUT at 93.8 %. Three thresholds were tried. At 0.62 pF and 0.64 uA of margin, 1.8 V/us, the
+0 to 2 mA step in 10 ns left power-good high for 1.4 to 2.1 ns below 90 %. At 1.24 pF and
+1.64 uA, the larger capacitor outran the boost stage and the time grew to 4.9 to 38 ns. At 0.31 pF
+and 0.3 uA, 1.8 V/us, kept, it is 0.8 to 1.4 ns. The comparator's own output falls 0.7 ns before
+VOUT reaches 1.08 V, and the testbench's path through the sequencer (d_cosim and Icarus at 1 ns
+precision) adds about 2.6 ns. The row stays unmet.
+
+## 29. Ringing cross-check that compared nothing at 1 and 2 mA
+
+At 1 and 2 mA the step response is overdamped and the cross-check compared the loop-gain margin
+with a bound, reading 0. An overdamped two-pole fit now reads zeta at every load. The
+second-order relation between zeta and margin tends to 90 degrees, while the loop's margin there is
+100 to 109 degrees with the Rz zero. Two loop models with a zero, identified from the step on a
+capacitive and on a resistive output, did not fit the real records, which hold a fast ring near
+12 MHz and a slow pole. Above 90 degrees the step is now held to 90 degrees, which still catches a
+loop that really rings. The fit first also rejected a resolved zeta of 6.8 whose margin was known
+to 0.12 degrees, and now gates on the margin's spread, with zeta only to a factor of two.
+
+## 30. Metal 1 spacing after the amplifier's bias mirror was shortened
+
+Two pins of ib landed 0.335 um apart on one track, and the layout script joined pins only within
+0.33 um, the via spacing, so each got a via and their met1 strips sat 0.075 um apart. Pins are now
+joined within the met1 spacing of 0.40 um.
