@@ -6,7 +6,7 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/thrift_rail.toml
 CORNER  ?= tt
-BENCHES := wake stb load reg iq pd pg bias psrr pgcmp
+BENCHES := wake stb load reg iq pd pg bias psrr pgcmp ea modes droop edges
 
 .PHONY: all deps sequencer capacitor layout test signoff main crossings $(BENCHES) clean
 

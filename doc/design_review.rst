@@ -26,13 +26,14 @@ is listed in ``signoff/pending``.
        above VIN in the amplifier and the comparator.
      - serious
      - pfet_01v8_lvt input pairs of 120 um^2 a device in ``ea`` and ``pgcmp``.
-     - stb bench prints the amplifier's tail Vsd (156 mV at ss_cold); pg bench prints the
-       comparator's. Crossings run pending.
+     - stb bench prints the amplifier's tail Vsd; pg bench prints the comparator's; the ea bench's
+       row ea_headroom and the crossings sweep hold every signal-path device 50 mV over Vdsat.
    * - R2
      - ss, -40 C, 1 mA: the Miller capacitor charged by the tail current makes a 400 kHz
        loop slew for 7.4 us.
      - serious
-     - Cc of 5 pF, 10 uA tail with 9 uA sinks, so the output slews at about 9 uA both ways.
+     - Cc of 6 pF, 10 uA tail with 9 uA sinks, so the output slews at about 9 uA both ways. The
+       release now waits 24 cycles for the VIN lockout (L1), and the wake-up is at most 7.8 us.
      - wake row at every corner; the wake bench prints ``slew_us``.
    * - R3
      - Enable high while VIN ramps: the wait counter starts unknown and the loop can be
@@ -51,8 +52,9 @@ is listed in ``signoff/pending``.
      - PG rising near 1.11 V with a wide spread falls at 1.081 V, and a 100 mV/us fall during
        a 200 ns delay reaches 1.06 V with PG high.
      - serious
-     - 28 divider units with the power-good tap at unit 15, comparator offset sigma of
-       1.3 mV, 2.1 mV of hysteresis and 98 ns of delay at 10 mV overdrive (pgcmp bench, tt).
+     - 26 divider units with the power-good tap at unit 14, 1.5 mV of hysteresis and 74 ns of
+       delay at 10 mV overdrive (pgcmp bench, tt), and a 6 uA pair tail so that the first stage
+       slews in time on a 100 mV/us fall.
      - pg_false_high and pg_false_high_mm (falls of 10 and 100 mV/us in the pg bench).
    * - R6
      - VOUT forced through 10 ohm cannot beat the fully-on pass device, so PG never falls.
@@ -75,7 +77,7 @@ is listed in ``signoff/pending``.
    * - R9
      - Divider units of w = 1.41 um give a 13 mV ratio error at VOUT.
      - moderate
-     - 28 units of 1.07 kohm at w = 5.73 um.
+     - 26 units of 1.15 kohm at w = 5.73 um.
      - vout_acc_mm (reg bench prints ``divider_ratio``).
    * - R10
      - About 90 runs at 3 minutes each exceed the CI time.
@@ -92,8 +94,8 @@ is listed in ``signoff/pending``.
    * - R12
      - At a 400 kHz crossing the PSRR at 100 kHz is about 12 dB against the 25 dB stretch row.
      - moderate
-     - Crossing near 0.5 MHz at 1 mA with 14.3 dB of gain margin kept at 2 mA. The stretch row
-       stays unmet.
+     - Crossing of 0.5 to 0.9 MHz at 1 mA with at least 12 dB of gain margin at 2 mA on the
+       extracted core. The stretch row stays unmet, 14.6 dB at ss_cold.
      - psrr and stb benches at every corner; listed in ``signoff/pending``.
    * - S1
      - A 0 to 2 mA load step with a 10 ns edge takes VOUT below 1.08 V within about 17 ns,
@@ -101,16 +103,20 @@ is listed in ``signoff/pending``.
      - serious
      - A droop detector in ``pgcmp``: a 0.31 pF capacitor from the power-good tap into a
        boosted common gate pulls ``pg_raw`` low about 7 ns into any fall faster than about
-       0.8 V/us at VOUT. Power-good now falls 0.9 to 1.4 ns before VOUT reaches 1.08 V.
+       0.8 V/us at VOUT. Power-good then fell 0.9 to 1.4 ns before VOUT reached 1.08 V. With the
+       threshold at 1.8 V/us for L6 it falls 0.8 to 1.4 ns after, through the testbench's
+       sequencer path.
      - pg_false_high_step, a row of the project's own (droop bench, 10 ns edge, every
-       corner).
+       corner), unmet after three attempts and listed in ``signoff/pending``.
    * - S2
      - The pm and gm rows judge schematics, and extracted parasitics can take several degrees
        off the phase margin.
      - serious
-     - The configuration of kind analog will run stb at every corner and load with the
-       extracted amplifier, bias and Miller network.
-     - Pending with the layout of the core.
+     - The amplifier, bias and Miller network are drawn by ``layout/core.py``. The configuration
+       of kind analog runs stb at every corner and load and the bias start with the extracted
+       cells inside the whole loop, and the models configuration simulates them as extracted too.
+     - ``signoff run signoff/thrift_rail_core.toml`` (DRC, LVS, pex, pm_extracted, gm_extracted,
+       pm_ring_extracted, bias_start_extracted).
    * - S3
      - ``bias_ok`` releases the state machine's reset with no synchroniser, so a release in
        the recovery window can leave no state bit set.
