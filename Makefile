@@ -8,9 +8,9 @@ CONFIG  := signoff/thrift_rail.toml
 CORNER  ?= tt
 BENCHES := wake stb load reg iq pd pg bias psrr pgcmp ea modes droop edges
 
-.PHONY: all deps sequencer capacitor layout test signoff main crossings $(BENCHES) clean
+.PHONY: all deps sequencer capacitor divider layout test signoff main crossings $(BENCHES) clean
 
-all: sequencer capacitor layout
+all: sequencer capacitor divider layout
 
 # ----------------------------------------------------------------------------
 # Build
@@ -24,6 +24,11 @@ build/thrift_rail_seq.vvp: rtl/thrift_rail_seq.sv
 capacitor: cells/cout.spice
 
 cells/cout.spice: cells/cout.py
+	$(PYTHON) $<
+
+divider: cells/div.spice
+
+cells/div.spice: cells/div.py
 	$(PYTHON) $<
 
 # drawn core: ea, bias and miller into build/gds/
@@ -53,7 +58,7 @@ $(BENCHES): all deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
 
 # block benches at the crossings of the ranges, extracted core, outside CI
-crossings: sequencer capacitor layout deps
+crossings: sequencer capacitor divider layout deps
 	$(PYTHON) sweep/crossings.py
 
 clean:
