@@ -26,12 +26,13 @@ xmpt  tail ib   vin vin sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.5
 * sink bias leg, 4 uA, diode sized like the sinks
 xmpb1 vbn  ib   vin vin sky130_fd_pr__pfet_01v8 w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmnb1 vbn  vbn  vss vss sky130_fd_pr__nfet_01v8 w=8 l=8 ad=2.32 as=2.32 pd=16.58 ps=16.58
-* NMOS cascode gate, 2 uA in a long narrow diode, so the sinks keep about
-* 110 mV over Vdsat at every corner
+* NMOS cascode gate, 2 uA in a long narrow diode, so the sinks keep at least
+* 80 mV over Vdsat at every corner and crossing
 xmpb2 vcn  ib   vin vin sky130_fd_pr__pfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 xmnc  vcn  vcn  vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=4 ad=0.145 as=0.145 pd=1.58 ps=1.58
 * PMOS cascode gate, 2 uA; xmnb2 at the length of xmnb1 so the ratio holds
-* over corners, and a narrow diode that leaves the top mirror 95 mV at ss, -40 C
+* over corners, and a narrow diode that leaves the top mirror about 100 mV at
+* ss, -40 C
 xmnb2 vcp  vbn  vss vss sky130_fd_pr__nfet_01v8 w=4 l=8 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmpc  vcp  vcp  vin vin sky130_fd_pr__pfet_01v8 w=0.5 l=2 ad=0.145 as=0.145 pd=1.58 ps=1.58
 

@@ -192,8 +192,13 @@ is listed in ``signoff/pending``.
      - The comparator bench runs on an ideal 1 uA, and the amplifier and comparator exceed their
        budgets at ff, 85 C; plain runs lacked the kit's start-up lines.
      - minor
-     - The comparator bench takes its current from the bias block, loaded by the amplifier. The
-       amplifier draws about 31 uA at ff, 85 C. The comparator draws 24 uA there, over its 10 uA,
-       because it now carries the lockout (4.7 uA of divider and 1.5 uA) and a 6 uA tail for
-       speed. The crossings sweep sets the kit's start-up lines.
-     - pgcmp bench at every corner (icc_ua); iq row at tt; the crossings sweep.
+     - The comparator bench takes its current from the bias block, loaded by the amplifier. In
+       the loop the amplifier draws 29.4 uA at tt and 41.4 uA at ff, 85 C, 1.4 uA over its budget,
+       because its legs follow the bias core's constant-gm current, which rises by about 40 %
+       there. Trimming the cascode bias legs would redraw the amplifier's bias row and was not
+       done. The comparator draws 17.5 uA at tt and 24.0 uA at ff, 85 C, over its 10 uA, because
+       it now carries the lockout (4.7 uA of divider and 1.5 uA) and a 6 uA tail for speed. The
+       crossings sweep sets the kit's start-up lines.
+     - pgcmp bench at every corner (icc_ua, with the block alone); a run of the loop with the
+       amplifier's and the comparator's supplies metered (tt, ss_cold, ff_hot), not kept as a
+       bench; iq row at tt; the crossings sweep.
