@@ -209,17 +209,18 @@ xmon3 out   trip    vss vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 nf=1 ad=0.29 
 * ----------------------------------------------------------------------------
 
 * VIN divider against VREF, 4.7 uA at 1.8 V while enabled. The lockout
-* releases near 1.58 V and holds again near 1.53 V: while VIN is low, xmuh
+* releases near 1.556 V and holds again near 1.513 V: while VIN is low, xmuh
 * shorts the bottom segment, and once VIN is good the segment adds the
-* hysteresis. Both points sit between 1.41 V, where the amplifier stops
+* hysteresis. Mismatch spreads both points by about 12 mV a sigma, and
+* at 3 sigma they stay between 1.41 V, where the amplifier stops
 * regulating at ss, -40 C, and the specification's 1.62 V.
 xmuen  ut     enb     vin   vin  sky130_fd_pr__pfet_01v8 w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xrut   ut     uvtap   vss sky130_fd_pr__res_high_po w=0.5 l=330
-xrub   uvtap  uh      vss sky130_fd_pr__res_high_po w=0.5 l=206
-xruh   uh     vss     vss sky130_fd_pr__res_high_po w=0.5 l=11.6
+xrut   ut     uvtap   vss sky130_fd_pr__res_high_po w=0.69 l=455
+xrub   uvtap  uh      vss sky130_fd_pr__res_high_po w=0.69 l=290.5
+xruh   uh     vss     vss sky130_fd_pr__res_high_po w=0.69 l=16
 xmuh   uh     ou2     vss   vss  sky130_fd_pr__nfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* pair on a 1 uA tail, 20 um^2 a device, about 1 mV of offset sigma
+* pair on a 1 uA tail, 20 um^2 a device
 xmut1  ucs    ib      vin   vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmut2  ucs    ib      vin   vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmua   ua     uvtap   ucs   ucs  sky130_fd_pr__pfet_01v8_lvt w=10 l=2 nf=1 ad=2.9 as=2.9 pd=20.58 ps=20.58
