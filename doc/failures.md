@@ -151,7 +151,7 @@ With enable high through a VIN ramp or a brown-out, the loop was released at abo
 but the amplifier could not lift the pass gate below 1.3 to 1.4 V, so VOUT followed VIN to 1.43 V
 (1.55 V after a brown-out). At a VIN of 0.7 V the amplifier kept sinking from the gate even with
 loop_en low. The power-good comparator now carries a VIN lockout against VREF, which holds the
-sequencer's state machine in reset below about 1.53 V and releases it near 1.58 V, and loop_en low
+sequencer's state machine in reset below about 1.51 V and releases it near 1.56 V, and loop_en low
 cuts the amplifier's NMOS cascodes, so the gate clamp holds at any VIN.
 
 ## 23. Overshoot when the loop is released on a rising VIN edge
@@ -220,3 +220,11 @@ to 0.12 degrees, and now gates on the margin's spread, with zeta only to a facto
 Two pins of ib landed 0.335 um apart on one track, and the layout script joined pins only within
 0.33 um, the via spacing, so each got a via and their met1 strips sat 0.075 um apart. Pins are now
 joined within the met1 spacing of 0.40 um.
+
+## 31. VIN lockout release spread to the lowest VIN
+
+The first lockout released near 1.58 V. Its pair of 20 um^2 a device and its mirror spread the
+release by about 12 mV a sigma at VIN, so at 3 sigma it reached 1.614 to 1.617 V at ss, -40 C,
+within 6 mV of the 1.62 V that the regulator must start from. Both points were lowered by about
+20 mV on a divider of the kit's 0.69 um resistor width. The worst of 20 seeds at each corner now
+releases at 1.575 V and holds at 1.488 V.
