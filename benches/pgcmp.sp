@@ -21,9 +21,9 @@ power-good comparator: trips, hysteresis, delay, droop, current, brown-out and V
 * ----------------------------------------------------------------------------
 
 * VIN falls to 1.0 V during the brown-out, bias_en follows it; after a
-* power-down and a new enable, VIN sweeps to 1.45 V and back at 20 mV/us
+* power-down and a new enable, VIN sweeps to 1.25 V and back at 40 mV/us
 vvin   vin   0     pwl(0 {vdd} {t_brownout} {vdd} {t_brownout+10u} 1.0 {t_brownout+20u} {vdd}
-+                      {t_sweep} {vdd} {t_sweep+17.5u} 1.45 {t_sweep+35u} {vdd})
++                      {t_sweep} {vdd} {t_sweep+14u} 1.25 {t_sweep+28u} {vdd})
 vensrc ensrc 0     pwl(0 0 3u 0 3.005u {vdd}
 +                      {t_brownout} {vdd} {t_brownout+10u} 1.0 {t_brownout+20u} {vdd}
 +                      {t_off} {vdd} {t_off+5n} 0 {t_off+3u} 0 {t_off+3.005u} {vdd})
@@ -75,7 +75,7 @@ xdut   vinc 0 en inp inn out ibs vin_ok pgcmp
 cvok   vin_ok 0 5f
 cout   out   0     5f
 
-.tran 1n 150u 0 2n
+.tran 1n 140u 0 2n
 .save v(vin) v(out) v(inp) v(inn) v(vin_ok) i(vmc) i(vib) v(xdut.cs)
 +     @m.xdut.xmt1.msky130_fd_pr__pfet_01v8_lvt[id]
 
@@ -150,9 +150,9 @@ meas tran ok_before find v(vin_ok) at=111.9u
 if ok_before lt 0.9
   echo "Error: vin_ok was not high before the VIN sweep"
 end
-meas tran t_uv_fall when v(vin_ok)=vhalf fall=1 from=112u to=130u
+meas tran t_uv_fall when v(vin_ok)=vhalf fall=1 from=112u to=126u
 meas tran uvlo_fall_v find v(vin) at=t_uv_fall
-meas tran t_uv_rise when v(vin_ok)=vhalf rise=1 from=130u to=150u
+meas tran t_uv_rise when v(vin_ok)=vhalf rise=1 from=126u to=140u
 meas tran uvlo_rise_v find v(vin) at=t_uv_rise
 
 print tail_vsd_v ib_ua brownout_high_ns recover_us uvlo_fall_v uvlo_rise_v
