@@ -226,5 +226,5 @@ joined within the met1 spacing of 0.40 um.
 The first lockout released near 1.58 V. Its pair of 20 um^2 a device and its mirror spread the
 release by about 12 mV a sigma at VIN, so at 3 sigma it reached 1.614 to 1.617 V at ss, -40 C,
 within 6 mV of the 1.62 V that the regulator must start from. Both points were lowered by about
-20 mV on a divider of the kit's 0.69 um resistor width. The worst of 20 seeds at each corner now
-releases at 1.575 V and holds at 1.488 V.
+20 mV on a divider of the kit's 0.69 um resistor width. In a 20-seed run of each corner the worst
+seed then released at 1.575 V and held at 1.488 V.
