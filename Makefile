@@ -8,7 +8,7 @@ CONFIG  := signoff/thrift_rail.toml
 CORNER  ?= tt
 BENCHES := wake stb load reg iq pd pg bias psrr pgcmp ea modes droop edges
 
-.PHONY: all deps sequencer capacitor divider layout test signoff main crossings $(BENCHES) clean
+.PHONY: all deps sequencer capacitor divider layout flow test signoff main crossings $(BENCHES) clean
 
 all: sequencer capacitor divider layout
 
@@ -35,6 +35,10 @@ cells/div.spice: cells/div.py
 layout:
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/core.py build/gds
+
+# sequencer through the stock OpenROAD flow into build/flow/
+flow:
+	bash flow/run.sh
 
 # Python packages of meas/ and the tests
 deps:
