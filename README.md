@@ -137,6 +137,38 @@ zero DRC errors and an LVS match for each cell.
 The parent keeps its estimated wire loads. Each of them sits on a net between two blocks, which
 no drawn cell contains, so none is carried by the layout yet.
 
+### 2.3 Sequencer logic
+
+`flow/run.sh` takes the sequencer through the stock OpenROAD-flow-scripts flow on the sky130hd
+platform and writes only under `build/flow/`. Yosys reads the RTL with its slang front end, so the
+clock gate is the kit's `sky130_fd_sc_hd__dlclkp_1` cell. The flow repairs timing at the kit's slow
+(ss, 100 C, 1.60 V) and fast (ff, -40 C, 1.95 V) Liberty corners with a hold margin of 0.1 ns,
+against a 10 MHz clock and a 5 % derate, early and late, on cells and nets. The four analog inputs
+are asynchronous, so they are given an input delay of a fifth of the period and no hold check,
+and the outputs an output delay of a fifth of the period. After routing, the script times the
+final database in openroad once for each corner, with only that corner's Liberty loaded and the
+parasitics that the flow extracted with OpenRCX's nominal rules (the same at both corners), and adds the router's DRC violations, the antenna violations and the
+unrouted nets into one count.
+
+The figures below come from one run of `signoff sim signoff/thrift_rail.toml flow --corner tt`,
+which runs `bash flow/run.sh` (also `make flow`) and judges the rows flow_routed, flow_setup and
+flow_hold on the worst of the two corners. The slacks of each corner, the cell count and the die
+are from the summary that the script writes to `build/flow/summary.txt`.
+
+| figure | limit | value |
+|---|---|---|
+| routing DRC, antenna and unrouted violations | 0 | 0 |
+| setup slack, slow corner | at least 0 ns | 77.496 ns |
+| setup slack, fast corner | at least 0 ns | 78.997 ns |
+| hold slack, slow corner | at least 0 ns | 0.632 ns |
+| hold slack, fast corner | at least 0 ns | 0.159 ns |
+| cells, without tap and fill cells | | 65 |
+| die | | 50.37 x 50.37 um (2537 um^2) |
+| run time of the whole script, 2 threads | | 74 s |
+
+The setup slack is set by the 20 ns output delay on `loop_en`, not by the logic. The least hold
+slack lies between the two stages of each synchroniser at the fast corner.
+
 ## 3. Using it
 
 The project needs the `signoff` command (the project's sign-off tool), ngspice 45 with d_cosim and
@@ -153,7 +185,7 @@ The tests of the loop-gain measurement and of the sequencer:
     make test
 
 Each target installs its Python packages and builds what it needs. `make layout` draws the core
-into `build/gds/`. Single benches run with `make BENCH CORNER=ss_cold` (wake, stb, load, reg, iq,
+into `build/gds/`, and `make flow` takes the sequencer through OpenROAD into `build/flow/`. Single benches run with `make BENCH CORNER=ss_cold` (wake, stb, load, reg, iq,
 pd, pg, bias, psrr, pgcmp, ea, modes, droop, edges), and the full sign-off of both configurations
 with `make signoff`. `make crossings` runs the crossings sweep, outside CI, and rewrites its
 record. `.ci/run` does all of it but the crossings, as CI runs it.
@@ -165,6 +197,7 @@ record. `.ci/run` does all of it but the crossings, as CI runs it.
 | `cells/` | the SPICE subcircuits, the parent netlist and the output capacitor's generator |
 | `layout/core.py` | the klayout.db script that draws ea, bias and miller |
 | `rtl/thrift_rail_seq.sv` | the sequencer, run in ngspice through d_cosim |
+| `flow/` | the OpenROAD flow script of the sequencer, its ORFS settings, constraints and final timing script |
 | `benches/` | plain ngspice testbenches, one a bench of `signoff/thrift_rail.toml` |
 | `meas/` | the loop-gain (`loopgain.py`) and ringing (`ring.py`) measurement, run as the stb bench's post script |
 | `tests/`, `tb/` | pytest tests, their generated inputs in `tests/cases/`, the planted faults in `tests/faults/`, and the sequencer's self-checking testbench |
