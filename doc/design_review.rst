@@ -210,7 +210,8 @@ is listed in ``signoff/pending``.
      - moderate
      - Both points lowered by about 20 mV, to 1.556 V and 1.513 V. A 20-seed run of each corner
        then released at 1.575 V and held at 1.488 V at worst, 45 mV under 1.62 V and 78 mV over the
-       amplifier's 1.41 V.
+       amplifier's 1.41 V. The CI rows, 20 seeds at ss_cold on a 40 mV/us sweep, give 1.578 V and
+       1.486 V.
      - rows lockout_rise_mm and lockout_fall_mm, 20 seeds at ss_cold, where the release spreads
        highest.
    * - V2

@@ -48,7 +48,7 @@ reset until both `bias_ok` and `vin_ok` are high, and it releases the loop 24 cy
 | `pass`   | `vin vss gate vout loop_en`                  | 560/0.25 um PMOS, gate clamp and VOUT pull-down         |
 | `miller` | `vout gate`                                  | 6.0 pF MIM in series with 16 kohm res_high_po           |
 | `div`    | `vout pgtap fb vss`                          | 26 res_high_po units, fb at unit 13, pgtap at unit 14   |
-| `pgcmp`  | `vin vss bias_en inp inn out ib vin_ok`      | power-good comparator (1.5 mV hysteresis, brown-out and droop pull-downs) and the VIN lockout (vin_ok, 1.556 V up, 1.513 V down) |
+| `pgcmp`  | `vin vss bias_en inp inn out ib vin_ok`      | power-good comparator (1.5 mV hysteresis, brown-out and droop pull-downs) and the VIN lockout (vin_ok, about 1.56 V up and 1.51 V down) |
 | `cout`   | `vout vss`                                   | 110 MIM units of 30 x 30 um, written by `cells/cout.py` |
 
 ## 2. Results
@@ -85,9 +85,9 @@ removed, on the same circuits. Mismatch rows use 20 fixed seeds. The worst figur
 | VOUT peak through VIN ramps, brown-outs and a restart (project row) | at most 1.236 V | 1.2278 V | ff_hot, no load | 1.2285 V | modes |
 | power-good high below 90 % through the same (project row) | 0 ns | 0 ns | every run | 0 ns | modes |
 | VOUT back in the 3 % band after each event (project row) | at most 3 % | 0.014 % | ff_hot, no load | 0.013 % | modes |
-| lockout release (project row) | at most 1.60 V | 1.558 V | ss_cold | 1.558 V | pgcmp |
-| lockout hold (project row) | at least 1.45 V | 1.512 V | tt | 1.512 V | pgcmp |
-| the same over mismatch at every corner (project rows) | 1.45 to 1.60 V | 1.488 to 1.575 V | 20 seeds a corner | 1.488 to 1.575 V | pgcmp |
+| lockout release, 40 mV/us (project row) | at most 1.60 V | 1.561 V | ss_cold | 1.561 V | pgcmp |
+| lockout hold, 40 mV/us (project row) | at least 1.45 V | 1.509 V | tt | 1.509 V | pgcmp |
+| the same over mismatch (project rows) | 1.45 to 1.60 V | 1.486 to 1.578 V | ss_cold, 20 seeds | not run | pgcmp |
 | power-good low through 0 to 0.2 mA and 0.1 to 0.4 mA steps in 10 ns (project row) | 0 ns | 0 ns | every corner | 0 ns | droop |
 | power-good high below 90 % after a 0 to 2 mA step in 10 ns (project row) | 0 ns | 1.35 ns, unmet | ff_hot | 1.41 ns | droop |
 
