@@ -12,6 +12,7 @@ import re
 import shutil
 import subprocess
 import sys
+import warnings
 from pathlib import Path
 
 import numpy as np
@@ -122,12 +123,20 @@ def read_curve(path):
     if not path.is_file():
         raise BenchError(f"no pass curve {path}")
     try:
-        table = np.loadtxt(path)
-    except ValueError as error:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error")
+            table = np.loadtxt(path)
+    except (ValueError, UserWarning) as error:
         raise BenchError(f"pass curve {path} is garbled: {error}") from None
     if table.ndim != 2 or table.shape[1] != 4 or len(table) < 100:
         raise BenchError(f"pass curve {path} has the wrong shape {table.shape}")
     return table[:, 0], table[:, 1], table[:, 3]
+
+
+def pass_model(vsg, vsd, k, vth, nut, lam):
+    overdrive = pass_overdrive(vsg, vth, nut)
+    saturated = 0.5 * k * overdrive**2 * (1.0 + lam * (vsd - overdrive))
+    return np.where(vsd >= overdrive, saturated, k * (overdrive * vsd - 0.5 * vsd**2))
 
 
 def fit_pass(path, vdd):
@@ -140,30 +149,30 @@ def fit_pass(path, vdd):
     if use.sum() < 20:
         raise BenchError("pass curve spans too few points between 1 uA and 4 mA")
     x, y = vsg[use], current[use]
-    vsd = vdd - 1.2
+    order = np.argsort(vsg[second])
+    at = np.argmin(np.abs(np.where(first, current, np.inf) - WORK_POINT_A))
+    vsg_work, i_first = vsg[at], current[at]
+    i_second = np.interp(vsg_work, vsg[second][order], current[second][order])
 
-    def residual(values):
+    # k, Vth and n Ut from the first ramp, the drain slope from both, twice over
+    lam, values = 0.0, [0.02, 0.5, 0.04]
+    for _ in range(3):
+        def residual(values):
+            model = pass_model(x, vdd - 1.2, *values, lam)
+            return np.log(np.maximum(model, 1e-15)) - np.log(y)
+
+        fit = least_squares(residual, values, bounds=([1e-5, 0.0, 0.01], [1.0, 1.5, 0.2]))
+        values = fit.x
         k, vth, nut = values
-        overdrive = pass_overdrive(x, vth, nut)
-        model = np.where(vsd >= overdrive, 0.5 * k * overdrive**2, k * (overdrive * vsd - 0.5 * vsd**2))
-        return np.log(np.maximum(model, 1e-15)) - np.log(y)
+        overdrive = pass_overdrive(vsg_work, vth, nut)
+        ratio = i_second / i_first
+        lam = (ratio - 1.0) / ((vdd - 0.6 - overdrive) - ratio * (vdd - 1.2 - overdrive))
+        if not lam > 0:
+            raise BenchError(f"pass drain slope is not positive ({lam:g} 1/V)")
 
-    fit = least_squares(residual, [0.02, 0.5, 0.04], bounds=([1e-5, 0.0, 0.01], [1.0, 1.5, 0.2]))
-    k, vth, nut = fit.x
     spread = np.max(np.abs(fit.fun[y > 50e-6]))
     if spread > 0.25:
         raise BenchError(f"pass fit misses by {100 * spread:.0f} % above 50 uA")
-
-    # drain-voltage slope at the working point
-    at = np.argmin(np.abs(np.where(first, current, np.inf) - WORK_POINT_A))
-    vsg_work, i_first = vsg[at], current[at]
-    order = np.argsort(vsg[second])
-    i_second = np.interp(vsg_work, vsg[second][order], current[second][order])
-    overdrive = pass_overdrive(vsg_work, vth, nut)
-    ratio = i_second / i_first
-    lam = (ratio - 1.0) / ((vdd - 0.6 - overdrive) - ratio * (vdd - 1.2 - overdrive))
-    if not lam > 0:
-        raise BenchError(f"pass drain slope is not positive ({lam:g} 1/V)")
     return {"pass_k_a_v2": k, "pass_vth_v": vth, "pass_nut_v": nut, "pass_lambda_v": lam}
 
 
@@ -258,8 +267,10 @@ def read_trace(path):
     if not path.is_file():
         raise BenchError(f"no model trace {path}")
     try:
-        table = np.loadtxt(path, skiprows=1)
-    except ValueError as error:
+        with warnings.catch_warnings():
+            warnings.simplefilter("error")
+            table = np.loadtxt(path, skiprows=1)
+    except (ValueError, UserWarning) as error:
         raise BenchError(f"model trace {path} is garbled: {error}") from None
     if table.ndim != 2 or table.shape[1] != 9:
         raise BenchError(f"model trace {path} has the wrong shape")

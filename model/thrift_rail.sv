@@ -4,7 +4,8 @@
 `timescale 1ns / 1ps
 
 module thrift_rail_model #(
-    parameter real STEP_NS = 1.0
+    parameter real STEP_NS     = 1.0,
+    parameter real OFF_STEP_NS = 20.0
 ) (
     input  real  vin,
     input  real  vref,
@@ -282,7 +283,9 @@ module thrift_rail_model #(
   // --------------------------------------------------------------------------
   // Time steps
   // --------------------------------------------------------------------------
-  // Heun steps of STEP_NS while anything moves. Once the loop has settled,
+  // Heun steps of STEP_NS while the loop runs and of OFF_STEP_NS while the
+  // gate is clamped, where only VOUT's discharge and the Miller branch move
+  // (both far slower than 20 ns). Once the loop has settled,
   // or the macro is off with VOUT discharged, the model waits for an input to
   // move and books the supply charge of the wait in one sum.
   localparam real SETTLED_V_S = 100.0;
@@ -296,7 +299,6 @@ module thrift_rail_model #(
 
   initial begin
     load_parameters();
-    step_s  = STEP_NS * 1e-9;
     bias_ok = 1'b0;
     pg_raw  = 1'b0;
     vout    = 0.0;
@@ -329,8 +331,9 @@ module thrift_rail_model #(
         slopes(gate, vout, vmiller, g1, o1, c1);
       end
 
+      step_s = (loop_en === 1'b1 ? STEP_NS : OFF_STEP_NS) * 1e-9;
       slopes(gate + g1 * step_s, vout + o1 * step_s, vmiller + c1 * step_s, g2, o2, c2);
-      #(STEP_NS);
+      #(step_s * 1e9);
       gate    = loop_en ? gate + 0.5 * (g1 + g2) * step_s : vin;
       vout    = vout + 0.5 * (o1 + o2) * step_s;
       vmiller = vmiller + 0.5 * (c1 + c2) * step_s;
