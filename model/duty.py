@@ -68,7 +68,10 @@ def main():
         results = list(pool.map(lambda period: record(image, arguments.params.resolve(), period,
                                                       arguments.cycles), PERIODS_US))
 
-    lines = [f"Parameters: {arguments.params.name}. Each cycle is {ON_US:g} us on with a "
+    heading = [line[2:] for line in arguments.params.read_text().splitlines()
+               if line.startswith("# model parameters")]
+    source = heading[0] if heading else str(arguments.params)
+    lines = [f"Parameters: {source}. Each cycle is {ON_US:g} us on with a "
              f"{RLOAD_OHM:g} ohm load (1 mA at 1.2 V), then off with no load.", "",
              "| duty | cycles | record | average VIN current | pg rises | enable to pg | pg high below 90 % |",
              "|---|---|---|---|---|---|---|"]
