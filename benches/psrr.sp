@@ -38,6 +38,8 @@ if gate_shift_mv gt 5
 end
 
 ac dec 20 10 100meg
+* response for the datasheet
+write psrr.raw v(vout) v(vin)
 let rejection = -db(v(vout)/v(vin))
 meas ac psrr_db find rejection at=100k
 meas ac psrr_1k_db find rejection at=1k

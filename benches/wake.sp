@@ -38,6 +38,8 @@ xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok vin_ok thrift_rail
 set num_threads=1
 save v(vout) v(vsup) v(en) v(bias_en) v(loop_en) v(bias_ok) v(pg) v(pg_raw) v(xdut.xloop.gate) i(vsup)
 tran 5n 30u
+* waveform for the datasheet
+write wake.raw v(vout) v(en) v(bias_en) v(bias_ok) v(loop_en) v(pg) v(xdut.xloop.gate)
 
 * settled value and the 2 % band
 meas tran vout_v avg v(vout) from=26u to=30u
