@@ -8,7 +8,7 @@ CONFIG  := signoff/thrift_rail.toml
 CORNER  ?= tt
 BENCHES := wake stb load reg iq pd pg bias psrr pgcmp ea modes droop edges
 
-.PHONY: all deps sequencer capacitor divider layout test signoff main crossings model-params $(BENCHES) clean
+.PHONY: all deps sequencer capacitor divider layout test signoff main crossings model-params seq $(BENCHES) clean
 
 all: sequencer capacitor divider layout
 
@@ -56,6 +56,11 @@ main: all deps
 
 $(BENCHES): all deps
 	signoff sim $(CONFIG) $@ --corner $(CORNER)
+
+# sequencer around the real-number model, and its reset test from X; no kit
+# and no corner
+seq:
+	bash tb/seq.sh
 
 # typical-corner model parameters for the sequencer's testbench, from the
 # model bench's own block runs
