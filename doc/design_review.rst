@@ -40,8 +40,9 @@ is listed in ``signoff/pending``.
        released on a dead bias.
      - serious
      - The state machine is held in reset until ``bias_ok`` and counts from it.
-     - Sequencer self-check in pytest (power-up from X with enable high and low); the
-       Icarus reset test (seq_reset) and ``make modes`` are pending.
+     - Sequencer self-check in pytest (power-up from X with enable high and low); the seq
+       bench's testbench around the model (power-up from X with enable high, row seq_bench) and
+       its Icarus reset test (row seq_reset); ``make modes`` is pending.
    * - R4
      - Enable low with a free-running clock: about 12 flops take 3 uA at ff_100C_1v95.
      - serious
@@ -123,8 +124,8 @@ is listed in ``signoff/pending``.
      - serious
      - The reset is asserted at once by enable or ``bias_ok`` low and released through two
        flops on the gated clock. ``pg_raw`` is synchronised into the debounce count too.
-     - Sequencer self-check in pytest; the two release cycles are inside the wake row's
-       figure.
+     - Sequencer self-check in pytest and the seq bench (row seq_bench), which counts the two
+       release cycles; they are inside the wake row's figure too.
    * - L1
      - Enable high through a VIN ramp of 5 to 100 us: the loop is released at 0.9 V of VIN,
        the amplifier cannot lift the gate below about 1.45 V, and VOUT follows VIN to 1.43 V.

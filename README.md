@@ -137,6 +137,60 @@ zero DRC errors and an LVS match for each cell.
 The parent keeps its estimated wire loads. Each of them sits on a net between two blocks, which
 no drawn cell contains, so none is carried by the layout yet.
 
+### 2.3 Sequencer
+
+`tb/seq_tb.sv` runs the sequencer around the real-number model of the analog blocks, on the
+model's typical-corner parameters (`model/params_tt.txt`), with a 10 MHz clock whose first rising
+edge is at 21 ns. The bench drives en, VIN and the load. Each output is compared with a reference
+that counts clock edges from the sequencer's inputs. bias_en is due on the second edge with en
+high, loop_en on the 26th edge with en, bias_ok and vin_ok high, and pg on the 8th edge in a row
+that sees the synchronised pg_raw and loop_en high with no dip of pg_raw since the edge before.
+Every fall is due at the instant of its cause. Throughout the run, pg must never be high while VOUT
+is below 1.08 V (90 % of 1.2 V), VOUT must stay below 1.236 V, loop_en must never be high while en,
+bias_ok or vin_ok is low, and the gated clock must not tick with en low.
+
+A wake is clean when each output rises once and none falls, bias_en 2 edges after en, loop_en 26
+edges after the reset's release, pg 10 edges after pg_raw rises (or 8 after loop_en if pg_raw was
+already high), and VOUT is within 2 % of 1.2 V 3 us after pg. The scenes are listed below.
+
+| scene | stimulus | checked besides the reference |
+|---|---|---|
+| power-up | en high from time zero with every flop unknown, VIN at 1.8 V or ramping from 0 V in 10 us (one run each) | loop_en and pg low at once, clean wake |
+| enable pulses | en high for 50, 150 and 400 ns and 1 us from power-down | outputs low 1 ps after en falls, clean next wake |
+| enable gaps | en low for 50 ns, 200 ns and 1 us in the synchroniser, before bias_ok, before vin_ok, in the wait, in the slew, while pg counts and with pg high | outputs low 1 ps after en falls, clean next wake |
+| quick restarts | en low for 100 and 300 ns after a wake, at 0 and 1 mA, with VOUT still above 0.1 V | clean wake |
+| lockout in the wait | VIN to 1.40 V in 200 ns, to 1.53 V inside the lockout's hysteresis, and to 1.0 V in 5 us through the wait | loop_en held low, released 26 edges after vin_ok returns, no restart at 1.53 V |
+| brown-out with pg high | VIN to 1.0 V in 5 us and to 1.45 V in 1 us, and back | loop_en and pg fall at the instant vin_ok falls, bias_en stays high, clean wake |
+| pg_raw dips | pg_raw held low for 2 to 600 ns with pg high, and for 500, 30 and 2 ns while pg counts | pg falls at once, rises 8 edges after a dip that no edge sampled and 10 after one that an edge sampled |
+| load step | 0 to 2 mA in 1 us with pg high, back to 0 in 10 us | pg falls with the model's pg_raw and rises 10 edges after it returns |
+
+The pg_raw dips are forced low by the bench between the model and the sequencer. The load steps
+tried on the model (1 to 4 mA in 100 ns and in 1 us) held pg_raw low for 165 to 420 ns, longer
+than a clock period, and the bench's own load step gives the 165 ns dip. With 100 ns edges the
+model's pg_raw, which has one comparator delay of 72 ns and no droop path, left pg high down to
+1.06 V at 1 mA, so the bench's load step uses a 1 us edge.
+
+`tb/seq_reset_tb.sv` is the reset test. It starts two copies of the sequencer from X in Icarus,
+one with en high and one with en low, with bias_ok, vin_ok and pg_raw low as the analog blocks
+hold them at power-up, and counts every output found X or Z. Outputs cleared by an asynchronous
+reset are sampled from 1 ns. bias_en of the enabled copy is sampled from 200 ns, because its
+two-flop synchroniser has no reset while en is high and is filled only by the rising edges at 50
+and 150 ns. The enabled copy is then taken through a wake, sampled on every falling edge to 6.1 us.
+
+`signoff sim signoff/thrift_rail.toml seq --corner tt` on this revision gave the figures below.
+Both planted logic faults in `tests/faults/` were run on a patched copy with `bash tb/seq.sh`.
+
+| design | failures | reset_unknowns |
+|---|---|---|
+| as it is (614 checks in each of the two runs) | 0 | 0 |
+| pg cleared from the synchronised pg_raw (`pg_clear_synchronised.patch`) | 34 | 0 |
+| asynchronous clear of pg removed (`pg_no_async_clear.patch`) | 402 | 2 |
+
+One fault of the model is known and kept in `tests/test_seq_bench.py` as an expected failure.
+While the model idles with en low, its gate stays at the VIN of the moment it went idle, so if VIN
+rises before the next wake, the first step after bias_en has the pass device on and VOUT jumps to
+about 0.5 V with loop_en low. The bench keeps VIN steady in power-down.
+
 ## 3. Using it
 
 The project needs the `signoff` command (the project's sign-off tool), ngspice 45 with d_cosim and
@@ -151,6 +205,10 @@ The whole circuit waking and regulating at the typical corner, printing VOUT and
 The tests of the loop-gain measurement and of the sequencer:
 
     make test
+
+The sequencer's testbench around the model and its reset test, without the kit:
+
+    make seq
 
 Each target installs its Python packages and builds what it needs. `make layout` draws the core
 into `build/gds/`. Single benches run with `make BENCH CORNER=ss_cold` (wake, stb, load, reg, iq,
@@ -167,7 +225,7 @@ record. `.ci/run` does all of it but the crossings, as CI runs it.
 | `rtl/thrift_rail_seq.sv` | the sequencer, run in ngspice through d_cosim |
 | `benches/` | plain ngspice testbenches, one a bench of `signoff/thrift_rail.toml` |
 | `meas/` | the loop-gain (`loopgain.py`) and ringing (`ring.py`) measurement, run as the stb bench's post script |
-| `tests/`, `tb/` | pytest tests, their generated inputs in `tests/cases/`, the planted faults in `tests/faults/`, and the sequencer's self-checking testbench |
+| `tests/`, `tb/` | pytest tests, their generated inputs in `tests/cases/`, the planted faults in `tests/faults/`, the sequencer's self-checking testbenches and reset test, and `tb/seq.sh`, the seq bench |
 | `sweep/crossings.py` | the crossings sweep behind `make crossings` |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
 | `doc/` | the design review table, the log of design failures, the crossings record and the layout pictures with their script |
