@@ -18,6 +18,13 @@ for folder in (ROOT, CASES):
         sys.path.insert(0, str(folder))
 
 
+def tool(name):
+    # A missing simulator fails the test rather than skipping it.
+    program = shutil.which(name)
+    assert program, f"{name} is not on PATH, so the test cannot run"
+    return program
+
+
 @pytest.fixture
 def cases():
     return CASES

@@ -9,17 +9,10 @@ import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, tool
 
 FAULTS = ROOT / "tests" / "faults"
 PARAMS = ROOT / "model" / "params_tt.txt"
-
-
-def tool(name):
-    # A missing simulator fails the test rather than skipping it.
-    program = shutil.which(name)
-    assert program, f"{name} is not on PATH, so the sequencer cannot be simulated"
-    return program
 
 
 def figure(name, text):

@@ -3,22 +3,14 @@
 # ============================================================================
 
 import re
-import shutil
 import subprocess
 
 import pytest
 
-from conftest import ROOT
+from conftest import ROOT, tool
 
 SOURCES = [ROOT / "rtl" / "thrift_rail_seq.sv", ROOT / "tb" / "seq_check.sv"]
 SUMMARY = re.compile(r"(\d+) passed, (\d+) failed")
-
-
-def tool(name):
-    # A missing simulator fails the test rather than skipping it.
-    program = shutil.which(name)
-    assert program, f"{name} is not on PATH, so the sequencer cannot be simulated"
-    return program
 
 
 @pytest.fixture(scope="module")
