@@ -151,6 +151,16 @@ module thrift_rail_model #(
   endtask
 
   // --------------------------------------------------------------------------
+  // Enables
+  // --------------------------------------------------------------------------
+  // An unknown enable counts as low: the gate clamp and the VOUT pull-down of
+  // an unreleased loop hold the pass device off.
+  logic bias_on, loop_on;
+
+  always_comb bias_on = (bias_en === 1'b1);
+  always_comb loop_on = (loop_en === 1'b1);
+
+  // --------------------------------------------------------------------------
   // Block equations
   // --------------------------------------------------------------------------
   // amplifier output current into the gate: gm(vref - vfb), limited by the
@@ -202,8 +212,8 @@ module thrift_rail_model #(
 
     i_miller = (vg - vo - vc) / rz_ohm;
     i_out    = pass_current(vin - vg, vin - vo) - iload - gload * vo - vo / div_r_ohm;
-    if (!loop_en) i_out -= vo / pass_rpd_ohm;
-    i_ea = (loop_en && bias_ok) ? amplifier_current(vo * div_fb, vg) : 0.0;
+    if (!loop_on) i_out -= vo / pass_rpd_ohm;
+    i_ea = (loop_on && bias_ok) ? amplifier_current(vo * div_fb, vg) : 0.0;
 
     c_g  = pass_cg_f;
     c_gd = pass_cgd_f;
@@ -211,7 +221,7 @@ module thrift_rail_model #(
     dvc  = i_miller / cc_f;
 
     // gate held at VIN by the clamp while the loop is off
-    if (!loop_en) begin
+    if (!loop_on) begin
       dvg = 0.0;
       dvo = (i_out + i_miller) / (c_o + c_gd);
       return;
@@ -225,7 +235,7 @@ module thrift_rail_model #(
   endtask
 
   function automatic real supply_current(input real vg, input real vo);
-    if (!bias_en) return i_off_a + pass_current(vin - vg, vin - vo);
+    if (!bias_on) return i_off_a + pass_current(vin - vg, vin - vo);
     return i_bias_a + i_ea_a + i_cmp_a + pass_current(vin - vg, vin - vo);
   endfunction
 
@@ -313,28 +323,29 @@ module thrift_rail_model #(
     forever begin : step
       real g1, o1, c1, g2, o2, c2;
 
-      if (!bias_en && !loop_en && vout < 1e-4) begin
+      if (!bias_on && !loop_on && vout < 1e-4) begin
         gate      = vin;
         ivin      = supply_current(gate, vout);
         idle_from = $realtime;
-        @(posedge bias_en or posedge loop_en);
+        @(posedge bias_on or posedge loop_on);
         charge += ivin * ($realtime - idle_from) * 1e-9;
+        gate = vin;
       end
 
       slopes(gate, vout, vmiller, g1, o1, c1);
 
       // settled: hold until an input moves
-      if (bias_ok && loop_en && abs(g1) < SETTLED_V_S && abs(o1) < SETTLED_V_S && abs(c1) < SETTLED_V_S) begin
+      if (bias_ok && loop_on && abs(g1) < SETTLED_V_S && abs(o1) < SETTLED_V_S && abs(c1) < SETTLED_V_S) begin
         idle_from = $realtime;
-        @(vin or vref or iload or gload or bias_en or loop_en);
+        @(vin or vref or iload or gload or bias_on or loop_on);
         charge += ivin * ($realtime - idle_from) * 1e-9;
         slopes(gate, vout, vmiller, g1, o1, c1);
       end
 
-      step_s = (loop_en === 1'b1 ? STEP_NS : OFF_STEP_NS) * 1e-9;
+      step_s = (loop_on ? STEP_NS : OFF_STEP_NS) * 1e-9;
       slopes(gate + g1 * step_s, vout + o1 * step_s, vmiller + c1 * step_s, g2, o2, c2);
       #(step_s * 1e9);
-      gate    = loop_en ? gate + 0.5 * (g1 + g2) * step_s : vin;
+      gate    = loop_on ? gate + 0.5 * (g1 + g2) * step_s : vin;
       vout    = vout + 0.5 * (o1 + o2) * step_s;
       vmiller = vmiller + 0.5 * (c1 + c2) * step_s;
       if (gate > vin) gate = vin;

@@ -135,10 +135,6 @@ endmodule
 """
 
 
-@pytest.mark.xfail(strict=True, reason=(
-    "model fault: while the model idles with enable low, the gate stays at the VIN of the "
-    "moment it went idle, so after VIN rises the first step at bias_en has the pass device on "
-    "and VOUT jumps to about 0.5 V with loop_en low, where the gate clamp holds it at ground"))
 def test_model_holds_vout_down_after_vin_rises_in_power_down(tmp_path):
     folder = copy_project(tmp_path)
     (folder / "idle_vin.sv").write_text(IDLE_VIN_BENCH)

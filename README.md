@@ -218,10 +218,11 @@ Both planted logic faults in `tests/faults/` were run on a patched copy with `ba
 | pg cleared from the synchronised pg_raw (`pg_clear_synchronised.patch`) | 34 | 0 |
 | asynchronous clear of pg removed (`pg_no_async_clear.patch`) | 402 | 2 |
 
-One fault of the model is known and kept in `tests/test_seq_bench.py` as an expected failure.
-While the model idles with en low, its gate stays at the VIN of the moment it went idle, so if VIN
-rises before the next wake, the first step after bias_en has the pass device on and VOUT jumps to
-about 0.5 V with loop_en low. The bench keeps VIN steady in power-down.
+The bench found a fault of the model, now mended. While the model idled with en low, its gate
+stayed at the VIN of the moment it went idle, so a VIN that rose before the next wake turned the
+pass device on at the first step after bias_en and lifted VOUT to about 0.5 V with loop_en low.
+The model now ties the gate to VIN when it leaves its idle wait, and counts an unknown enable as
+low. `tests/test_seq_bench.py` keeps the case.
 
 ## 3. Using it
 
