@@ -224,6 +224,31 @@ pass device on at the first step after bias_en and lifted VOUT to about 0.5 V wi
 The model now ties the gate to VIN when it leaves its idle wait, and counts an unknown enable as
 low. `tests/test_seq_bench.py` keeps the case.
 
+### 2.5 Real-number model
+
+`model/thrift_rail.sv` is a real-number model of the analog blocks, written as their equations.
+The bias block raises bias_ok a start time after bias_en, and the lockout raises vin_ok its own
+start time later, with VIN hysteresis. The amplifier drives the gate with gm times the error at
+the divider tap, limited by a sink current that follows the gate voltage and by a source
+current. The pass device is a square law on a smoothed overdrive with a drain slope, the Miller
+branch is Cc in series with Rz, and the output node carries Cout, the divider and the load. The
+comparator trips at its measured offsets with its measured delay. The model takes 1 ns Heun
+steps while the loop runs, 20 ns steps while the gate is clamped, and none at all once it has
+settled or is off, when it books the supply charge of the wait in one sum.
+
+The model bench, `python3 model/bench.py` run by signoff as the command bench `model`, simulates
+each block alone through the netlist that signoff gives at the corner it runs (the drawn core
+extracted), writes every parameter from those runs into its run folder, runs the model's wake-up
+at 1 mA in Icarus with the RTL sequencer, runs the transistors' wake-up from the wake bench's own
+deck, and prints `wake_err_pct`. Nothing is shared with another bench. The table gives the
+figures of @MODEL_RUN@.
+
+@MODEL_TABLE@
+
+`make duty CORNER=tt` runs the same block runs and then 1000 sleep and wake cycles of the model at
+0.1, 1 and 10 % duty (`model/duty.py`). Each cycle is 100 us on with a 1 mA resistive load and then
+off with no load. The figures are in the datasheet, `doc/datasheet.md`, section 10.
+
 ## 3. Using it
 
 The project needs the `signoff` command (the project's sign-off tool), ngspice 45 with d_cosim and

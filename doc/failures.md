@@ -228,3 +228,20 @@ release by about 12 mV a sigma at VIN, so at 3 sigma it reached 1.614 to 1.617 V
 within 6 mV of the 1.62 V that the regulator must start from. Both points were lowered by about
 20 mV on a divider of the kit's 0.69 um resistor width. In a 20-seed run of each corner the worst
 seed then released at 1.575 V and held at 1.488 V.
+
+## 32. Model released the loop 0.7 us early
+
+The first model raised vin_ok as soon as VIN was above the lockout's rising point. On
+transistors the lockout runs on the bias block and needs about 0.7 us after bias_en at tt to
+settle, so the model released the loop seven clock cycles before the transistors. The pgcmp
+block run now measures that start time, and the model holds vin_ok low for it after bias_en. The
+model's wake-up then matched the transistors within 2.8 % at tt.
+
+## 33. Model gate left at an old VIN while idle
+
+While the model waited with enable low, its gate kept the VIN of the moment it went idle. A VIN
+that rose before the next wake turned the pass device on at the first step after bias_en and
+lifted VOUT to about 0.5 V with loop_en low. An unknown loop_en at power-up did the same, because
+a real value selected by an unknown condition came out as 0 V. The model now ties the gate to
+VIN on leaving the wait and counts an unknown enable as low. The sequencer's testbench found the
+first case, and its pytest keeps it.
