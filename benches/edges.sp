@@ -27,10 +27,10 @@ cvok  vin_ok 0 5f
 
 .control
 set num_threads=1
-save v(vout) i(iload)
+save v(vout) @iload[current]
 tran 5n 95u
 * waveform for the datasheet
-write edges.raw v(vout) i(iload)
+write edges.raw v(vout) @iload[current]
 meas tran v_before avg v(vout) from=13u to=15u
 meas tran dip_10n  min v(vout) from=15u to=25u
 meas tran peak_10n max v(vout) from=25u to=35u

@@ -25,10 +25,10 @@ cvok  vin_ok 0 5f
 
 .control
 set num_threads=1
-save v(vout) i(iload)
+save v(vout) @iload[current]
 tran 10n 95u
 * waveform for the datasheet
-write load.raw v(vout) i(iload)
+write load.raw v(vout) @iload[current]
 meas tran v_light  avg v(vout) from=25u to=30u
 meas tran v_low    min v(vout) from=30u to=60u
 meas tran v_heavy  avg v(vout) from=55u to=60u

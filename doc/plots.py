@@ -142,7 +142,7 @@ def load_steps(folders, out):
         axis.plot(time, np.real(data["vout"]) * 1e3, color="tab:blue")
         axis.set_ylabel("VOUT (mV)", color="tab:blue")
         current = axis.twinx()
-        current.plot(time, np.real(data["iload"]) * 1e3, color="tab:orange")
+        current.plot(time, np.real(data["@iload[current]"]) * 1e3, color="tab:orange")
         current.set_ylabel("load (mA)", color="tab:orange")
         axis.set_title(f"{title}, tt", fontsize=9)
         axis.grid(True, alpha=0.3)
