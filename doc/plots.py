@@ -135,14 +135,17 @@ def power_down(folders, out):
 
 def load_steps(folders, out):
     figure, axes = plt.subplots(2, 1, figsize=(7, 5.5))
-    for axis, bench, title in [(axes[0], "load", "0.1 to 2 mA and back, 10 us edges"),
-                               (axes[1], "edges", "0 to 2 mA and back, edges of 10 ns, 1 us and 10 us")]:
+    # from the settled output onwards, after each bench's own wake-up
+    for axis, bench, start_us, title in [
+            (axes[0], "load", 20.0, "0.1 to 2 mA and back, 10 us edges"),
+            (axes[1], "edges", 12.0, "0 to 2 mA and back, edges of 10 ns, 1 us and 10 us")]:
         data = vectors(raw_files(folders[(bench, "tt")], f"{bench}.raw")[0])
         time = np.real(data["time"]) * 1e6
-        axis.plot(time, np.real(data["vout"]) * 1e3, color="tab:blue")
+        shown = time >= start_us
+        axis.plot(time[shown], np.real(data["vout"])[shown] * 1e3, color="tab:blue")
         axis.set_ylabel("VOUT (mV)", color="tab:blue")
         current = axis.twinx()
-        current.plot(time, np.real(data["@iload[current]"]) * 1e3, color="tab:orange")
+        current.plot(time[shown], np.real(data["@iload[current]"])[shown] * 1e3, color="tab:orange")
         current.set_ylabel("load (mA)", color="tab:orange")
         axis.set_title(f"{title}, tt", fontsize=9)
         axis.grid(True, alpha=0.3)
