@@ -8,9 +8,9 @@ CONFIG  := signoff/thrift_rail.toml
 CORNER  ?= tt
 BENCHES := wake stb load reg iq pd pg bias psrr pgcmp ea modes droop edges
 
-.PHONY: all deps sequencer capacitor divider layout test signoff main crossings $(BENCHES) clean
+.PHONY: all deps sequencer logic capacitor divider layout test signoff main crossings $(BENCHES) clean
 
-all: sequencer capacitor divider layout
+all: sequencer logic capacitor divider layout
 
 # ----------------------------------------------------------------------------
 # Build
@@ -20,6 +20,14 @@ sequencer: build/thrift_rail_seq.vvp
 build/thrift_rail_seq.vvp: rtl/thrift_rail_seq.sv
 	mkdir -p build
 	iverilog -g2012 -o $@ $<
+
+# sequencer as sky130_fd_sc_hd cells for the pd bench
+logic: build/thrift_rail_seq.spice
+
+build/thrift_rail_seq.spice: rtl/thrift_rail_seq.sv flow/synth_seq.tcl flow/seq_spice.py signoff/thrift_rail.toml
+	mkdir -p build
+	TMPDIR=/tmp yosys -q -l build/thrift_rail_seq_synth.log -c flow/synth_seq.tcl
+	$(PYTHON) flow/seq_spice.py
 
 capacitor: cells/cout.spice
 
