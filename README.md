@@ -72,7 +72,7 @@ removed, on the same circuits. Mismatch rows use 20 fixed seeds. The worst figur
 | VOUT error over line and load (vout_acc) | at most 3 % | 0.019 % | ff_hot | 0.019 % | reg |
 | the same over mismatch (vout_acc_mm) | at most 3 % | 0.53 % | tt, 20 seeds | 0.57 % | reg |
 | enabled quiescent current (iq) | at most 150 uA | 91.3 uA | tt | 91.2 uA | iq |
-| power-down current (ipd) | at most 2 uA | 0.034 uA | ff_hot | 0.034 uA | pd |
+| power-down current (ipd) | at most 2 uA | 0.396 uA | ff_hot | 0.396 uA | pd |
 | VOUT with enable low (vout_off) | at most 10 mV | 0.14 uV | tt | 0.14 uV | pd |
 | power-good rising point (pg_rise) | 90 to 95 % | 93.84 % | ss_cold | 93.84 % | pg |
 | the same over mismatch (pg_rise_mm, at tt) | 90 to 95 % | 94.15 % | tt, 20 seeds | 94.08 % | pg |
@@ -92,12 +92,18 @@ removed, on the same circuits. Mismatch rows use 20 fixed seeds. The worst figur
 | power-good high below 90 % after a 0 to 2 mA step in 10 ns (project row) | 0 ns | 1.35 ns, unmet | ff_hot | 1.41 ns | droop |
 
 The power-good figures are read at the VOUT pin on the debounced output of the sequencer, so the
-rising point includes the 1 us debounce on a 10 mV/us ramp. The power-down current leaves out the
-sequencer's logic, which is not yet simulated as kit cells. The 10 ns step row misses because the
-testbench's path through the sequencer (d_cosim and Icarus at 1 ns precision) adds about 2.6 ns to
-the comparator's output, which itself falls 0.7 ns before VOUT reaches 1.08 V. Three thresholds of
-the droop detector were tried, and the log of design failures (entry 28) records them. The rows
-still open, and every part not built yet, are listed in `signoff/pending`, which CI prints.
+rising point includes the 1 us debounce on a 10 mV/us ramp. The power-down current includes the
+sequencer. `make logic` synthesises it to sky130_fd_sc_hd cells, and the pd bench runs them on VIN,
+each extracted from the kit's layout, with the 10 MHz clock still running into the clock gate. The
+ipd figures come from `signoff sim signoff/thrift_rail.toml pd --corner ff_hot` on this revision,
+with and without the layout keys, rather than from the full run. Of the 0.396 uA, the logic takes
+0.362 uA, since the analog blocks alone drew 0.034 uA with the sequencer in d_cosim, and most of
+that is drawn by the clock gate, whose clock input keeps switching. The same bench gave 0.158 uA at
+tt and 0.124 uA at ss_cold. The 10 ns step row misses because the testbench's path through the
+sequencer (d_cosim and Icarus at 1 ns precision) adds about 2.6 ns to the comparator's output, which
+itself falls 0.7 ns before VOUT reaches 1.08 V. Three thresholds of the droop detector were tried,
+and the log of design failures (entry 28) records them. The rows still open, and every part not
+built yet, are listed in `signoff/pending`, which CI prints.
 
 Load steps of 0 to 2 mA and back with fast edges, outside the specification's 10 us edges, were
 recorded by `make edges CORNER=...` at tt, ss_cold and ff_hot on the extracted core and are listed
@@ -140,9 +146,9 @@ no drawn cell contains, so none is carried by the layout yet.
 ## 3. Using it
 
 The project needs the `signoff` command (the project's sign-off tool), ngspice 45 with d_cosim and
-Icarus Verilog's libvvp, Icarus Verilog, make, Python 3, KLayout's Python module and the sky130A kit
-under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is a sign-off. SIGNOFF OPEN
-means that every failing item is on the pending list.
+Icarus Verilog's libvvp, Icarus Verilog, Yosys with read_slang, make, Python 3, KLayout's Python
+module and the sky130A kit under `$PDK_ROOT`. Only a last line of SIGNOFF PASS from `signoff run` is
+a sign-off. SIGNOFF OPEN means that every failing item is on the pending list.
 
 The whole circuit waking and regulating at the typical corner, printing VOUT and the wake-up time:
 
@@ -164,7 +170,8 @@ record. `.ci/run` does all of it but the crossings, as CI runs it.
 |---|---|
 | `cells/` | the SPICE subcircuits, the parent netlist and the output capacitor's generator |
 | `layout/core.py` | the klayout.db script that draws ea, bias and miller |
-| `rtl/thrift_rail_seq.sv` | the sequencer, run in ngspice through d_cosim |
+| `rtl/thrift_rail_seq.sv` | the sequencer, run in ngspice through d_cosim, and as kit cells in the pd bench |
+| `flow/` | the sequencer's synthesis to kit cells and the writer of their SPICE netlist, run by `make logic` |
 | `benches/` | plain ngspice testbenches, one a bench of `signoff/thrift_rail.toml` |
 | `meas/` | the loop-gain (`loopgain.py`) and ringing (`ring.py`) measurement, run as the stb bench's post script |
 | `tests/`, `tb/` | pytest tests, their generated inputs in `tests/cases/`, the planted faults in `tests/faults/`, and the sequencer's self-checking testbench |
