@@ -42,13 +42,15 @@ is listed in ``signoff/pending``.
      - The state machine is held in reset until ``bias_ok`` and counts from it.
      - Sequencer self-check in pytest (power-up from X with enable high and low); the seq
        bench's testbench around the model (power-up from X with enable high, row seq_bench) and
-       its Icarus reset test (row seq_reset); ``make modes`` is pending.
+       its Icarus reset test (row seq_reset); the modes bench on transistors (VIN ramps of 5, 20
+       and 100 us with enable high, rows modes_peak, modes_pg_false_high and modes_recovery).
    * - R4
      - Enable low with a free-running clock: about 12 flops take 3 uA at ff_100C_1v95.
      - serious
      - Enable opens the only clock gate (sky130_fd_sc_hd__dlclkp under synthesis).
-     - pd bench on transistors for the analog part; the sequencer's kit-cell netlist in the
-       pd bench is pending.
+     - pd bench, with the sequencer synthesised to 49 kit cells (17 flops) on VIN and the
+       cells extracted from the kit's layout: ipd row at ff_hot, where the logic takes about
+       0.36 uA of the 0.40 uA, nearly all of it the clock gate's input switching.
    * - R5
      - PG rising near 1.11 V with a wide spread falls at 1.081 V, and a 100 mV/us fall during
        a 200 ns delay reaches 1.06 V with PG high.
