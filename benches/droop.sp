@@ -29,12 +29,29 @@ cen   en 0 5f
 * ----------------------------------------------------------------------------
 * Sequencer
 * ----------------------------------------------------------------------------
-.include sequencer.spice
+* Sequencer as kit cells on VIN: power-good's fall on a 10 ns step is a
+* matter of a nanosecond, and d_cosim's Icarus path, in steps of 1 ns, adds
+* about 2.6 ns to it. signoff swaps the kit's netlist for the cells extracted
+* from the kit's layout.
+.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
+.include ../build/thrift_rail_seq.spice
+
+vclk  clks 0 pulse(0 {vdd} 20n 2n 2n 48n 100n)
+rclk  clks clk 1k
+cclk  clk 0 5f
+
+xseq  vin 0 clk en bias_ok vin_ok pg_raw bias_en loop_en pg thrift_rail_seq
+cpg   pg 0 5f
 
 xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok vin_ok thrift_rail
 
 .control
 set num_threads=1
+
+* ngspice sets trtol=1 by itself only when an XSPICE device is present. At
+* the default of 7 a step can straddle a clock edge and the flops settle in
+* the wrong state.
+option trtol=1
 save v(vout) v(vin) v(pg) v(pg_raw)
 tran 1n 52u
 meas tran vin_op find v(vin) at=13.9u

@@ -99,10 +99,10 @@ ipd figures come from `signoff sim signoff/thrift_rail.toml pd --corner ff_hot` 
 with and without the layout keys, rather than from the full run. Of the 0.396 uA, the logic takes
 0.362 uA, since the analog blocks alone drew 0.034 uA with the sequencer in d_cosim, and most of
 that is drawn by the clock gate, whose clock input keeps switching. The same bench gave 0.158 uA at
-tt and 0.124 uA at ss_cold. The 10 ns step row misses because the testbench's path through the
-sequencer (d_cosim and Icarus at 1 ns precision) adds about 2.6 ns to the comparator's output, which
-itself falls 0.7 ns before VOUT reaches 1.08 V. Three thresholds of the droop detector were tried,
-and the log of design failures (entry 28) records them. The rows still open, and every part not
+tt and 0.124 uA at ss_cold. The droop bench runs the sequencer as kit cells too, because power-good's fall on
+the 10 ns step is a matter of a nanosecond, and d_cosim's path to Icarus, in steps of 1 ns, added
+about 2.6 ns to it and left power-good high 0.8 to 1.4 ns below 90 % (log of design failures,
+entry 28). The rows still open, and every part not
 built yet, are listed in `signoff/pending`, which CI prints.
 
 Load steps of 0 to 2 mA and back with fast edges, outside the specification's 10 us edges, were

@@ -194,7 +194,7 @@ current goes with the square of a 39 mV Vgs difference, so its spread was about 
 copy now balances at half the legs' current with long devices. The droop detector's load exceeded
 its sense sink by 0.14 uA of 0.5 uA, about two sigma of the units' mismatch, and now by 0.3 uA.
 
-## 28. Droop threshold against the 10 ns step (unmet)
+## 28. Droop threshold against the 10 ns step
 
 The droop detector tripped at about 0.8 V/us, so a 0 to 0.2 mA step dropped power-good for 1.1 us
 with VOUT at 93.8 %. Three thresholds were tried. At 0.62 pF and 0.64 uA of margin, 1.8 V/us, the
@@ -202,7 +202,10 @@ with VOUT at 93.8 %. Three thresholds were tried. At 0.62 pF and 0.64 uA of marg
 1.64 uA, the larger capacitor outran the boost stage and the time grew to 4.9 to 38 ns. At 0.31 pF
 and 0.3 uA, 1.8 V/us, kept, it is 0.8 to 1.4 ns. The comparator's own output falls 0.7 ns before
 VOUT reaches 1.08 V, and the testbench's path through the sequencer (d_cosim and Icarus at 1 ns
-precision) adds about 2.6 ns. The row stays unmet.
+precision) adds about 2.6 ns. A fourth run replaced that path in the droop bench by the
+sequencer synthesised to the kit's cells and simulated on transistors, as the pd bench does.
+Power-good then fell before VOUT reached 1.08 V at ss_cold and ff_hot, 0 ns high below 90 %,
+and the row is met. The bench takes about 25 minutes a corner instead of 3.
 
 ## 29. Ringing cross-check that compared nothing at 1 and 2 mA
 
