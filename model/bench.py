@@ -299,7 +299,11 @@ def model_wake(folder, params_path, vdd):
     return wake_time(table[:, 0], table[:, 1], ENABLE_S)
 
 
-def transistor_wake(folder):
+def transistor_wake(folder, vdd):
+    vvp = ROOT / "build" / "thrift_rail_seq.vvp"
+    if not vvp.is_file():
+        # ngspice's d_cosim would run with no sequencer and only fail later at its measures
+        raise BenchError(f"there is no {vvp}: run make sequencer first")
     sequencer = (ROOT / "benches" / "sequencer.spice").read_text().replace("$ROOT", str(ROOT))
     (folder / "sequencer.spice").write_text(sequencer)
     lines = []
@@ -309,9 +313,18 @@ def transistor_wake(folder):
             lines += [".include header.spice", ".include cells.spice"]
         elif words[:2] == [".include", "../cells/thrift_rail.spice"]:
             lines.append(f".include {ROOT / 'cells' / 'thrift_rail.spice'}")
+        elif words[:1] == [".param"] and words[1].startswith("vdd"):
+            # the deck's own supply would override the corner's
+            continue
         else:
             lines.append(line)
-    found = run_deck(folder, "transistor_wake.sp", "\n".join(lines) + "\n", ["wake_us"])
+    ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".end"]
+    if not ends:
+        raise BenchError("the wake deck has no .end line")
+    lines.insert(ends[-1], f".param vdd={vdd}")
+    found = run_deck(folder, "transistor_wake.sp", "\n".join(lines) + "\n", ["wake_us", "vin_v"])
+    if abs(found["vin_v"] - vdd) > 0.01:
+        raise BenchError(f"the transistor wake-up ran at VIN {found['vin_v']:g} V, not {vdd:g} V")
     return found["wake_us"]
 
 
@@ -322,7 +335,7 @@ def main():
     params_path = folder / "params.txt"
     write_parameters(params_path, params, corner)
     model_us, model_vout = model_wake(folder, params_path, vdd)
-    transistor_us = transistor_wake(folder)
+    transistor_us = transistor_wake(folder, vdd)
     error_pct = 100.0 * abs(model_us - transistor_us) / transistor_us
     print(f"model_wake_us = {model_us:.4f}")
     print(f"transistor_wake_us = {transistor_us:.4f}")

@@ -248,3 +248,12 @@ lifted VOUT to about 0.5 V with loop_en low. An unknown loop_en at power-up did 
 a real value selected by an unknown condition came out as 0 V. The model now ties the gate to
 VIN on leaving the wait and counts an unknown enable as low. The sequencer's testbench found the
 first case, and its pytest keeps it.
+
+## 34. Model bench compared with a wake-up at the wrong supply
+
+The model bench ran the transistors' wake-up from the wake bench's deck, whose own
+`.param vdd=1.8` came after the corner's header and set VIN to 1.8 V at every corner, while the
+model ran at the corner's VIN. At ss_cold the transistors then woke in 7.352 us rather than
+7.712 us, and the error read 6.8 % rather than 1.8 %. The bench now drops the deck's supply line,
+sets the corner's VIN before `.end`, checks the VIN that the run measured, and stops with an error
+when the sequencer's compiled file is missing rather than running with no sequencer.
