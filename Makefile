@@ -6,9 +6,9 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/thrift_rail.toml
 CORNER  ?= tt
-BENCHES := wake stb load reg iq pd pg bias psrr pgcmp ea modes droop edges
+BENCHES := wake stb load reg iq pd pg bias psrr noise pgcmp ea modes droop edges
 
-.PHONY: all deps sequencer logic capacitor divider layout flow test signoff main crossings model-params duty seq $(BENCHES) clean
+.PHONY: all deps sequencer logic capacitor divider layout flow test signoff main crossings model-params duty seq plots $(BENCHES) clean
 
 all: sequencer logic capacitor divider layout
 
@@ -51,6 +51,14 @@ flow:
 # Python packages of meas/ and the tests
 deps:
 	$(PYTHON) -m pip install -q numpy scipy pytest
+
+# datasheet figures: doc/plots.py runs its benches through signoff sim with the
+# drawn core extracted and draws doc/figures/, and doc/plot_layout.py renders
+# the drawn cells into doc/layout_*.png
+plots: all deps
+	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) doc/plots.py
+	$(KLAYOUT_PYTHON) doc/plot_layout.py
 
 # ----------------------------------------------------------------------------
 # Checks

@@ -26,7 +26,8 @@ CONFIG = "signoff/thrift_rail.toml"
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 COLOURS = {"tt": "tab:blue", "ss_cold": "tab:green", "ff_hot": "tab:red"}
 RUNS = [("stb", corner) for corner in CORNERS] + [("wake", corner) for corner in CORNERS] + \
-       [("psrr", corner) for corner in CORNERS] + [("load", "tt"), ("edges", "tt"), ("pd", "tt")]
+       [("psrr", corner) for corner in CORNERS] + [("noise", corner) for corner in CORNERS] + \
+       [("load", "tt"), ("edges", "tt"), ("pd", "tt")]
 
 
 def fail(message):
@@ -168,6 +169,20 @@ def psrr(folders, out):
     save(figure, "psrr.png", out)
 
 
+def noise(folders, out):
+    figure, axis = plt.subplots(figsize=(7, 3.5))
+    for corner in CORNERS:
+        data = vectors(raw_files(folders[("noise", corner)], "noise.raw")[0])
+        frequency = np.real(data["frequency"])
+        density = np.real(data["onoise_spectrum"]) * 1e9
+        axis.loglog(frequency, density, color=COLOURS[corner], label=corner)
+    axis.set_xlabel("frequency (Hz), 1 mA load")
+    axis.set_ylabel("VOUT noise (nV/sqrt(Hz))")
+    axis.legend(fontsize=8)
+    axis.grid(True, which="both", alpha=0.3)
+    save(figure, "noise.png", out)
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("--out", type=Path, default=ROOT / "build" / "plots")
@@ -187,6 +202,7 @@ def main():
     power_down(folders, arguments.out)
     load_steps(folders, arguments.out)
     psrr(folders, arguments.out)
+    noise(folders, arguments.out)
 
 
 if __name__ == "__main__":

@@ -275,10 +275,13 @@ The sequencer's testbench around the model and its reset test, without the kit:
     make seq
 
 Each target installs its Python packages and builds what it needs. `make layout` draws the core
-into `build/gds/`, and `make flow` takes the sequencer through OpenROAD into `build/flow/`. Single benches run with `make BENCH CORNER=ss_cold` (wake, stb, load, reg, iq,
-pd, pg, bias, psrr, pgcmp, ea, modes, droop, edges), and the full sign-off of both configurations
-with `make signoff`. `make crossings` runs the crossings sweep, outside CI, and rewrites its
-record. `.ci/run` does all of it but the crossings, as CI runs it.
+into `build/gds/`, and `make flow` takes the sequencer through OpenROAD into `build/flow/`. Single
+benches run with `make BENCH CORNER=ss_cold` (wake, stb, load, reg, iq, pd, pg, bias, psrr, noise,
+pgcmp, ea, modes, droop, edges), and the full sign-off of both configurations with `make signoff`.
+`make duty CORNER=tt` writes the model's duty-cycle records into `build/duty-tt/`, and `make plots`
+runs the datasheet's benches and redraws its figures. `make crossings` runs the crossings sweep,
+outside CI, and rewrites its record. `.ci/run` does all of it but the crossings, the duty records
+and the plots, as CI runs it.
 
 ## 4. Contents
 
@@ -294,4 +297,4 @@ record. `.ci/run` does all of it but the crossings, as CI runs it.
 | `tests/`, `tb/` | pytest tests, their generated inputs in `tests/cases/`, the planted faults in `tests/faults/`, the sequencer's self-checking testbenches and reset test, and `tb/seq.sh`, the seq bench |
 | `sweep/crossings.py` | the crossings sweep behind `make crossings` |
 | `signoff/` | the two sign-off configurations, the locked limits and the pending list |
-| `doc/` | the design review table, the log of design failures, the crossings record and the layout pictures with their script |
+| `doc/` | the datasheet with its figures, the scripts that draw them (`plots.py`, `plot_layout.py`) and write its table of characteristics (`characteristics.py`), the design review table, the log of design failures and the crossings record |
