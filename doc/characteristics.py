@@ -22,6 +22,8 @@ SOURCES = {
     "seq": "RTL in Icarus",
     "flow": "routed netlist, OpenROAD",
 }
+# rows of the model bench that read the model alone
+ROW_SOURCES = {"model_wake_time": "model in Icarus"}
 TRANSISTORS = "transistors, core extracted"
 
 
@@ -80,6 +82,16 @@ def worst_text(row, figures):
     return number(min(figures) if "min" in row else max(figures))
 
 
+def status_text(row, found):
+    """met when every figure of the row lies within its limit, missed otherwise"""
+    if not found:
+        return "not measured"
+    figures = [value for corner in found.values() for value in corner]
+    inside = all(("min" not in row or value >= row["min"]) and
+                 ("max" not in row or value <= row["max"]) for value in figures)
+    return "met" if inside else "missed"
+
+
 def main():
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("values", type=Path, help="values.csv of signoff/thrift_rail.toml")
@@ -87,8 +99,8 @@ def main():
     arguments = parser.parse_args()
 
     values = read_values(arguments.values)
-    print("| row | limit | tt | ss_cold | ff_hot | source |")
-    print("|---|---|---|---|---|---|")
+    print("| row | limit | tt | ss_cold | ff_hot | status | source |")
+    print("|---|---|---|---|---|---|---|")
     for row in rows_of(arguments.config):
         name = row["name"]
         bench = row["figure"].split(".")[0]
@@ -98,11 +110,14 @@ def main():
         else:
             cells = [worst_text(row, found.get(corner, [])) or "-" for corner in CORNERS]
         about = row.get("about", name).replace("|", "\\|")
-        stretch = ", stretch" if row.get("stretch") and "stretch" not in about else ""
+        if about.endswith(" (stretch)"):
+            about = about[: -len(" (stretch)")]
+        stretch = ", stretch" if row.get("stretch") else ""
         label = f"{about} ({name}{stretch})"
         samples = f", {row['samples']} seeds" if "samples" in row else ""
+        source = ROW_SOURCES.get(name, SOURCES.get(bench, TRANSISTORS))
         print(f"| {label} | {limit_text(row)} | {' | '.join(cells)} | "
-              f"{SOURCES.get(bench, TRANSISTORS)}{samples} |")
+              f"{status_text(row, found)} | {source}{samples} |")
 
 
 if __name__ == "__main__":

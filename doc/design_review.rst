@@ -98,8 +98,11 @@ is listed in ``signoff/pending``.
      - At a 400 kHz crossing the PSRR at 100 kHz is about 12 dB against the 25 dB stretch row.
      - moderate
      - Crossing of 0.5 to 0.9 MHz at 1 mA with at least 12 dB of gain margin at 2 mA on the
-       extracted core. The stretch row stays unmet, 14.6 dB at ss_cold.
-     - psrr and stb benches at every corner; listed in ``signoff/pending``.
+       extracted core. The stretch row stays unmet, 14.6 dB at ss_cold. Three further changes
+       (a gate-to-VIN capacitor, a smaller Cc, a smaller Cc with a bleeder on VOUT) were run and
+       not kept: none met it with 45 degrees at no load inside the 150 uA quiescent limit.
+     - psrr and stb benches at every corner; listed in ``signoff/pending``; the three attempts
+       are recorded in the log of design failures.
    * - S1
      - A 0 to 2 mA load step with a 10 ns edge takes VOUT below 1.08 V within about 17 ns,
        well inside the comparator's delay, and PG stays high.

@@ -59,7 +59,9 @@ revision as CI runs it, at the corners tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
 ff_hot (1.98 V, 85 C, low R and C). In that run the three drawn cells are simulated as extracted
 from their layouts, and the pass device, divider, comparator and output capacitor from their
 schematics. The schematic column is the same configuration run once with the three layout keys
-removed, on the same circuits. Mismatch rows use 20 fixed seeds. The worst figure is given.
+removed, on the same circuits. The pd, droop and model benches changed after that run, so their
+rows were run again without the layout keys with `signoff sim`, at the corners named in the
+column. Mismatch rows use 20 fixed seeds. The worst figure is given.
 
 | row | limit | extracted core | where | schematic | bench |
 |---|---|---|---|---|---|
@@ -71,7 +73,7 @@ removed, on the same circuits. Mismatch rows use 20 fixed seeds. The worst figur
 | undershoot, 0.1 to 2 mA in 10 us (undershoot) | at most 300 mV | 13.9 mV | tt | 13.8 mV | load |
 | VOUT error over line and load (vout_acc) | at most 3 % | 0.019 % | ff_hot | 0.019 % | reg |
 | the same over mismatch (vout_acc_mm) | at most 3 % | 0.53 % | tt, 20 seeds | 0.57 % | reg |
-| enabled quiescent current (iq) | at most 150 uA | 91.3 uA | tt | 91.2 uA | iq |
+| enabled quiescent current (iq) | at most 150 uA | 91.4 uA | tt | 91.2 uA | iq |
 | power-down current (ipd) | at most 2 uA | 0.396 uA | ff_hot | 0.396 uA | pd |
 | VOUT with enable low (vout_off) | at most 10 mV | 0.14 uV | tt | 0.14 uV | pd |
 | power-good rising point (pg_rise) | 90 to 95 % | 93.84 % | ss_cold | 93.84 % | pg |
@@ -82,14 +84,21 @@ removed, on the same circuits. Mismatch rows use 20 fixed seeds. The worst figur
 | phase margin (pm_stretch, pm_stretch_extracted; stretch) | at least 55 deg | 55.82 deg | ff_hot, no load | 54.94 deg, unmet | stb |
 | PSRR at 100 kHz, 1 mA (psrr; stretch) | at least 25 dB | 14.6 dB, unmet | ss_cold | 14.7 dB | psrr |
 | amplifier saturation margin (project row) | at least 50 mV | 93.6 mV | ss_cold | 92.8 mV | ea |
-| VOUT peak through VIN ramps, brown-outs and a restart (project row) | at most 1.236 V | 1.2278 V | ff_hot, no load | 1.2285 V | modes |
+| VOUT peak through VIN ramps, brown-outs and a restart (project row) | at most 1.236 V | 1.2282 V | ff_hot, no load | 1.2285 V | modes |
 | power-good high below 90 % through the same (project row) | 0 ns | 0 ns | every run | 0 ns | modes |
 | VOUT back in the 3 % band after each event (project row) | at most 3 % | 0.014 % | ff_hot, no load | 0.013 % | modes |
 | lockout release, 40 mV/us (project row) | at most 1.60 V | 1.561 V | ss_cold | 1.561 V | pgcmp |
 | lockout hold, 40 mV/us (project row) | at least 1.45 V | 1.509 V | tt | 1.509 V | pgcmp |
 | the same over mismatch (project rows) | 1.45 to 1.60 V | 1.486 to 1.578 V | ss_cold, 20 seeds | not run | pgcmp |
-| power-good low through 0 to 0.2 mA and 0.1 to 0.4 mA steps in 10 ns (project row) | 0 ns | 0 ns | every corner | 0 ns | droop |
-| power-good high below 90 % after a 0 to 2 mA step in 10 ns (project row) | 0 ns | 1.35 ns, unmet | ff_hot | 1.41 ns | droop |
+| power-good low through 0 to 0.2 mA and 0.1 to 0.4 mA steps in 10 ns (project row) | 0 ns | 0 ns | every corner | 0 ns (ss_cold and ff_hot run) | droop |
+| power-good high below 90 % after a 0 to 2 mA step in 10 ns (project row) | 0 ns | 0 ns | every corner | 0 ns (ss_cold and ff_hot run) | droop |
+| model's wake-up against the transistors' (model_wake) | at most 15 % | 3.65 % | ff_hot | 3.69 % (ss_cold and ff_hot run) | model |
+| model's wake-up at 1 mA (project row) | at most 10 us | 7.85 us | ss_cold | 7.78 us (ss_cold and ff_hot run) | model |
+| failed checks of the sequencer's bench around the model (seq_bench) | 0 | 0 | RTL, once | | seq |
+| outputs unknown after reset (seq_reset) | 0 | 0 | RTL, once | | seq |
+| routing, antenna and unrouted violations (flow_routed) | 0 | 0 | routed, once | | flow |
+| setup slack, slow and fast corners, 5 % derate (flow_setup) | at least 0 ns | 77.496 ns | slow corner | | flow |
+| hold slack, slow and fast corners, 5 % derate (flow_hold) | at least 0 ns | 0.159 ns | fast corner | | flow |
 
 The power-good figures are read at the VOUT pin on the debounced output of the sequencer, so the
 rising point includes the 1 us debounce on a 10 mV/us ramp. The power-down current includes the
@@ -153,11 +162,11 @@ against a 10 MHz clock and a 5 % derate, early and late, on cells and nets. The 
 are asynchronous, so they are given an input delay of a fifth of the period and no hold check,
 and the outputs an output delay of a fifth of the period. After routing, the script times the
 final database in openroad once for each corner, with only that corner's Liberty loaded and the
-parasitics that the flow extracted with OpenRCX's nominal rules (the same at both corners), and adds the router's DRC violations, the antenna violations and the
-unrouted nets into one count.
+parasitics that the flow extracted with OpenRCX's nominal rules (the same at both corners), and
+adds the router's DRC violations, the antenna violations and the unrouted nets into one count.
 
-The figures below come from one run of `signoff sim signoff/thrift_rail.toml flow --corner tt`,
-which runs `bash flow/run.sh` (also `make flow`) and judges the rows flow_routed, flow_setup and
+The figures below come from the command bench `flow` of the sign-off run of section 2, which
+runs `bash flow/run.sh` (also `make flow`) once and judges the rows flow_routed, flow_setup and
 flow_hold on the worst of the two corners. The slacks of each corner, the cell count and the die
 are from the summary that the script writes to `build/flow/summary.txt`.
 
@@ -170,7 +179,7 @@ are from the summary that the script writes to `build/flow/summary.txt`.
 | hold slack, fast corner | at least 0 ns | 0.159 ns |
 | cells, without tap and fill cells | | 65 |
 | die | | 50.37 x 50.37 um (2537 um^2) |
-| run time of the whole script, 2 threads | | 74 s |
+| run time of the whole script, 2 threads | | 65 s |
 
 The setup slack is set by the 20 ns output delay on `loop_en`, not by the logic. The least hold
 slack lies between the two stages of each synchroniser at the fast corner.
@@ -247,13 +256,34 @@ each block alone through the netlist that signoff gives at the corner it runs (t
 extracted), writes every parameter from those runs into its run folder, runs the model's wake-up
 at 1 mA in Icarus with the RTL sequencer, runs the transistors' wake-up from the wake bench's own
 deck, and prints `wake_err_pct`. Nothing is shared with another bench. The table gives the
-figures of @MODEL_RUN@.
+figures of the sign-off run of section 2 (rows model_wake and model_wake_time).
 
-@MODEL_TABLE@
+| corner | model wake-up | transistor wake-up | error | limit |
+|---|---|---|---|---|
+| tt | 5.804 us | 5.613 us | 3.41 % | at most 15 % |
+| ss_cold | 7.855 us | 7.712 us | 1.85 % | at most 15 % |
+| ff_hot | 4.629 us | 4.467 us | 3.65 % | at most 15 % |
 
 `make duty CORNER=tt` runs the same block runs and then 1000 sleep and wake cycles of the model at
 0.1, 1 and 10 % duty (`model/duty.py`). Each cycle is 100 us on with a 1 mA resistive load and then
-off with no load. The figures are in the datasheet, `doc/datasheet.md`, section 10.
+off with no load. The figures are in the datasheet, `doc/datasheet.md`, section 11.
+
+### 2.6 Planted faults
+
+Each planted fault is a patch in `tests/faults/` whose first lines say that it is a deliberate test
+bug. signoff applies it to a copy of the project, rebuilds what it names and runs the row that
+should catch it at every corner that the row runs at. In the sign-off run of section 2 each was
+caught as below.
+
+| fault | slip | configuration | caught by |
+|---|---|---|---|
+| `ea_tail_riser.patch` | the amplifier's tail riser left out of the layout | drawn core | lvs of ea: 21 nets in the layout, 20 in the schematic |
+| `lockout_divider.patch` | the lockout divider's upper segment 355 um long, not 455 um | whole circuit | lockout_fall: 1.328 V at ff_hot, against at least 1.45 V |
+| `miller_area.patch` | the Miller capacitor drawn at 1 fF/um^2, about 12 pF | whole circuit | model_wake_time: 11.31 us at ss_cold, against at most 10 us |
+| `pg_clear_synchronised.patch` | power-good cleared from the synchronised pg_raw | whole circuit | seq_bench: 34 failed checks |
+| `pg_no_async_clear.patch` | the asynchronous clear of power-good dropped | whole circuit | seq_reset: 2 unknown outputs |
+
+The datasheet, `doc/datasheet.md`, gives every figure with its corner and its source.
 
 ## 3. Using it
 

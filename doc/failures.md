@@ -257,3 +257,29 @@ model ran at the corner's VIN. At ss_cold the transistors then woke in 7.352 us 
 7.712 us, and the error read 6.8 % rather than 1.8 %. The bench now drops the deck's supply line,
 sets the corner's VIN before `.end`, checks the VIN that the run measured, and stops with an error
 when the sequencer's compiled file is missing rather than running with no sequencer.
+
+## 35. PSRR stretch row: three attempts, none kept
+
+The stretch row psrr asks for 25 dB at 100 kHz and 1 mA; the extracted core gives 14.6 dB at
+ss_cold. With the Miller capacitor from VOUT to the gate, the gate follows VOUT above the
+amplifier's dominant pole, the pass device's Vsg then carries the VIN ripple, and VOUT follows VIN
+except for the loop gain: PSRR at 100 kHz is close to |T(100 kHz)|, so 25 dB needs a crossing near
+2 MHz at ss_cold rather than the 0.58 MHz of the design. Three changes were tried with the psrr,
+stb and iq benches through `signoff sim` on a copy of the configuration without the layout keys
+(schematic core), at tt, ss_cold and ff_hot. The design was left as it was.
+
+1. A MIM capacitor of 5, 10 or 15 pF from the gate to VIN in the pass cell, so that the gate
+   follows VIN: PSRR fell to 14.4, 14.3 and 14.1 dB at ss_cold, since VOUT still follows VIN
+   through gm_pass, and the phase margin at no load, ff_hot fell to 42.6, 36.8 and 33.6 degrees.
+2. Cc cut from 6.0 to 1.8 pF (30 um a side) with Rz as it is: 24.4 dB at ss_cold and a crossing of
+   1.8 MHz at tt, 1 mA, but 23.6 degrees of phase margin at no load, ff_hot, as the crossing
+   passes the light-load output pole.
+3. Cc at 1.57 pF (28 um a side) with a res_high_po bleeder from VOUT to ground to lift the
+   light-load pole: 25.5, 27.3 and 29.2 dB at ss_cold, tt and ff_hot. A 24 kohm bleeder (iq
+   139.8 uA at tt, inside the 150 uA limit) left 29.3 degrees at no load, ff_hot, against the
+   binding 45 degrees. A 3.8 kohm bleeder (about 300 uA, iq 372 uA) gave 49.8 degrees, still under
+   the 55 degrees of the stretch row pm_stretch, which the design meets today.
+
+Within the quiescent-current limit and with the present amplifier, these changes leave the row out
+of reach. A different amplifier or output stage was not tried. The row stays on the pending list
+with its figure.
