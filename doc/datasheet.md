@@ -79,7 +79,9 @@ resistors and capacitors).
 The table gives each row of the specification and of the project's own with its limit and its
 worst figure at each corner, taken from the sign-off run `signoff run signoff/thrift_rail.toml`
 of revision 7a504ce, as `.ci/run` ran it on a clean clone with an empty HOME on
-2026-12-25 (the circuits, benches and configuration have not changed since). A dash marks a corner
+2026-12-25 (the circuits, benches and configuration have not changed since). A second run of
+`.ci/run` on a clean clone of revision 0d0c844 gave the same worst figure in every row at every
+corner. A dash marks a corner
 at which the row is not run. Rows of a mismatch run give the worst of their 20 fixed seeds. The table is written by `doc/characteristics.py` from that run's values.
 
 | row | limit | tt | ss_cold | ff_hot | status | source |
@@ -297,8 +299,8 @@ Long sleep and wake records use the real-number model of section 12, because a t
 1000 cycles is far beyond a CI budget. Each cycle is 100 us on with a 1 mA resistive load and then
 off with no load, and each record runs 1000 cycles. The average VIN current includes the load.
 
-The table gives the records of `make duty CORNER=tt`, `CORNER=ss_cold` and `CORNER=ff_hot` on the
-revision of section 4. Each command runs the model bench at its corner, which writes the model's
+The table gives the records of `make duty CORNER=tt`, `CORNER=ss_cold` and `CORNER=ff_hot` on
+revision 0d0c844, whose circuits and model are those of section 4. Each command runs the model bench at its corner, which writes the model's
 parameters from the block runs, and then `model/duty.py`, which runs the three records in Icarus
 with the RTL sequencer. In every record power-good rose once in each of the 1000 cycles and was
 never high while VOUT was below 90 %.
@@ -325,9 +327,9 @@ delay, and the lockout's hysteresis. The model bench takes every parameter from 
 corner that it runs at, with the drawn core extracted, and compares the model's wake-up at 1 mA
 with the transistors' wake-up.
 
-The table gives the model bench's figures at each corner, from
-`signoff sim signoff/thrift_rail.toml model --corner CORNER` on the revision of the sign-off run
-of section 4. The specification allows the model's wake-up to differ from the transistors' by at
+The table gives the model bench's figures at each corner, from its
+run in the sign-off run of section 4, which `signoff sim signoff/thrift_rail.toml model --corner
+CORNER` repeats for one corner. The specification allows the model's wake-up to differ from the transistors' by at
 most 15 %.
 
 | corner | model wake-up | transistor wake-up | error |
