@@ -233,9 +233,9 @@ the 10 ns step before VOUT reaches 90 % (row pg_false_high_step).
 PSRR at 1 mA, from the psrr bench at each corner on the extracted core, is plotted below. It
 misses the stretch row of 25 dB at 100 kHz, because the loop's crossing near 0.5 to 1 MHz leaves
 too little loop gain there. A crossing near 2 MHz would meet it, and the phase margin at light
-load does not allow one within the quiescent-current limit: a smaller Miller capacitor with a
-bleeder on VOUT reached 25.5 dB at ss_cold but left 29 degrees of phase margin at no load with a
-48 uA bleeder (log of design failures, entry 35).
+load does not allow one within the quiescent-current limit. On the schematic core, a smaller
+Miller capacitor with a 48 uA bleeder on VOUT reached 25.5 dB at ss_cold but left 29 degrees of
+phase margin at no load, ff_hot (log of design failures, entry 35).
 
 ![PSRR](figures/psrr.png)
 

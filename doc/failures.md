@@ -264,9 +264,12 @@ The stretch row psrr asks for 25 dB at 100 kHz and 1 mA; the extracted core give
 ss_cold. With the Miller capacitor from VOUT to the gate, the gate follows VOUT above the
 amplifier's dominant pole, the pass device's Vsg then carries the VIN ripple, and VOUT follows VIN
 except for the loop gain: PSRR at 100 kHz is close to |T(100 kHz)|, so 25 dB needs a crossing near
-2 MHz at ss_cold rather than the 0.58 MHz of the design. Three changes were tried with the psrr,
-stb and iq benches through `signoff sim` on a copy of the configuration without the layout keys
-(schematic core), at tt, ss_cold and ff_hot. The design was left as it was.
+2 MHz at ss_cold rather than the 0.58 MHz of the design. Three changes were tried through
+`signoff sim` on a scratch copy of the project. The first ran on the configuration as it is
+(extracted core), with the psrr bench at ss_cold and the stb bench at ff_hot. The second and third
+ran on a copy of the configuration without the layout keys (schematic core), with the psrr and stb
+benches at tt, ss_cold and ff_hot, and the third also with the iq bench at tt. The design was left
+as it was.
 
 1. A MIM capacitor of 5, 10 or 15 pF from the gate to VIN in the pass cell, so that the gate
    follows VIN: PSRR fell to 14.4, 14.3 and 14.1 dB at ss_cold, since VOUT still follows VIN
