@@ -313,9 +313,11 @@ def transistor_wake(folder, vdd):
             lines += [".include header.spice", ".include cells.spice"]
         elif words[:2] == [".include", "../cells/thrift_rail.spice"]:
             lines.append(f".include {ROOT / 'cells' / 'thrift_rail.spice'}")
-        elif words[:1] == [".param"] and words[1].startswith("vdd"):
+        elif re.fullmatch(r"\.param\s+vdd\s*=\s*\S+\s*", line, re.IGNORECASE):
             # the deck's own supply would override the corner's
             continue
+        elif words[:1] == [".param"] and re.search(r"\bvdd\s*=", line, re.IGNORECASE):
+            raise BenchError("the wake deck sets vdd on a line with other parameters")
         else:
             lines.append(line)
     ends = [i for i, line in enumerate(lines) if line.strip().lower() == ".end"]
