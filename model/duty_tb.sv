@@ -12,7 +12,7 @@ module duty_tb;
   logic clk   = 1'b0;
   logic en    = 1'b0;
   logic clock_on = 1'b0;
-  logic bias_en, loop_en, pg, bias_ok, vin_ok, pg_raw;
+  logic bias_en, loop_en, pg, bias_ok, vin_ok, ref_ok, pg_raw;
   real  vout, gate, ivin, charge;
 
   real  period_us, on_us, rload;
@@ -23,6 +23,7 @@ module duty_tb;
       .en     (en),
       .bias_ok(bias_ok),
       .vin_ok (vin_ok),
+      .ref_ok (ref_ok),
       .pg_raw (pg_raw),
       .bias_en(bias_en),
       .loop_en(loop_en),
@@ -40,6 +41,7 @@ module duty_tb;
       .loop_en(loop_en),
       .bias_ok(bias_ok),
       .vin_ok (vin_ok),
+      .ref_ok (ref_ok),
       .pg_raw (pg_raw),
       .vout   (vout),
       .gate   (gate),

@@ -15,6 +15,7 @@ module thrift_rail_model #(
     input  logic loop_en,
     output logic bias_ok,
     output logic vin_ok,
+    output logic ref_ok,
     output logic pg_raw,
     output real  vout,
     output real  gate,
@@ -25,15 +26,16 @@ module thrift_rail_model #(
   // --------------------------------------------------------------------------
   // Parameters from the block runs
   // --------------------------------------------------------------------------
-  localparam int COUNT = 26;
+  localparam int COUNT = 27;
+  localparam real VREF_NOMINAL = 0.6;
 
   real value[COUNT];
 
   real bias_start_s, i_bias_a, i_ea_a, i_cmp_a, i_off_a;
   real ea_gm_s, ea_sink_hi_a, ea_sink_lo_a, ea_source_a, ea_vhi_v, ea_vlo_v;
   real pass_k_a_v2, pass_vth_v, pass_lambda_v, pass_nut_v, pass_cg_f, pass_cgd_f, pass_rpd_ohm;
-  real cc_f, rz_ohm, cout_f, div_r_ohm, div_fb, div_pg, pg_delay_s, lockout_start_s;
-  real pg_rise_v, pg_fall_v, uvlo_rise_v, uvlo_fall_v;
+  real cc_f, rz_ohm, cout_f, div_r_ohm, div_fb, div_pg, pg_delay_s, lockout_start_s, ref_delay_s;
+  real pg_rise_v, pg_fall_v, uvlo_rise_v, uvlo_fall_v, ref_rise_v, ref_fall_v;
 
   function automatic string name_of(input int slot);
     case (slot)
@@ -63,6 +65,7 @@ module thrift_rail_model #(
       23: return "div_pg";
       24: return "pg_delay_s";
       25: return "lockout_start_s";
+      26: return "ref_delay_s";
       default: return "";
     endcase
   endfunction
@@ -78,7 +81,7 @@ module thrift_rail_model #(
     string file, line, key, extra;
     int    fd, count, seen[COUNT], line_number, position;
     real   number;
-    bit    threshold_seen[4];
+    bit    threshold_seen[6];
 
     if (!$value$plusargs("params=%s", file)) $fatal(1, "model: no +params=FILE given");
     fd = $fopen(file, "r");
@@ -105,6 +108,12 @@ module thrift_rail_model #(
       end else if (key == "uvlo_fall_v") begin
         uvlo_fall_v = number;
         threshold_seen[3] = 1;
+      end else if (key == "ref_rise_v") begin
+        ref_rise_v = number;
+        threshold_seen[4] = 1;
+      end else if (key == "ref_fall_v") begin
+        ref_fall_v = number;
+        threshold_seen[5] = 1;
       end else begin
         position = slot_of(key);
         if (position < 0) $fatal(1, "model: %s line %0d: unknown name %s", file, line_number, key);
@@ -119,8 +128,10 @@ module thrift_rail_model #(
     for (int i = 0; i < COUNT; i++)
       if (!seen[i]) $fatal(1, "model: %s has no %s", file, name_of(i));
     foreach (threshold_seen[i])
-      if (!threshold_seen[i]) $fatal(1, "model: %s lacks a power-good or lockout threshold", file);
+      if (!threshold_seen[i])
+        $fatal(1, "model: %s lacks a power-good, lockout or reference threshold", file);
     if (uvlo_fall_v >= uvlo_rise_v) $fatal(1, "model: lockout falling point not below rising point");
+    if (ref_fall_v >= ref_rise_v) $fatal(1, "model: reference falling point not below rising point");
 
     bias_start_s  = value[0];
     i_bias_a      = value[1];
@@ -148,6 +159,7 @@ module thrift_rail_model #(
     div_pg        = value[23];
     pg_delay_s    = value[24];
     lockout_start_s = value[25];
+    ref_delay_s   = value[26];
   endtask
 
   // --------------------------------------------------------------------------
@@ -256,7 +268,8 @@ module thrift_rail_model #(
   // VIN lockout
   // --------------------------------------------------------------------------
   // The lockout comparator runs on the bias block, so vin_ok waits for its
-  // own start after bias_en.
+  // own start after bias_en. Its VIN tap is compared with VREF, so both
+  // thresholds scale with VREF and an absent reference reads as a good VIN.
   logic lockout_ready = 1'b0;
   logic vin_high      = 1'b0;
 
@@ -270,12 +283,39 @@ module thrift_rail_model #(
     lockout_ready = 1'b0;
   end
 
-  always @(vin) begin
-    if (vin >= uvlo_rise_v) vin_high = 1'b1;
-    else if (vin < uvlo_fall_v) vin_high = 1'b0;
+  always @(vin or vref) begin
+    if (vin * VREF_NOMINAL >= uvlo_rise_v * vref) vin_high = 1'b1;
+    else if (vin * VREF_NOMINAL < uvlo_fall_v * vref) vin_high = 1'b0;
   end
 
   always_comb vin_ok = lockout_ready & vin_high;
+
+  // --------------------------------------------------------------------------
+  // Reference detector
+  // --------------------------------------------------------------------------
+  // Runs on the comparator's bias like the lockout. Its fall through the
+  // detector's delay is what clears pg when VREF is lost.
+  logic vref_high = 1'b0;
+
+  always @(vref) begin
+    if (vref >= ref_rise_v) vref_high = 1'b1;
+    else if (vref < ref_fall_v) vref_high = 1'b0;
+  end
+
+  always @(negedge vref_high) begin : reference_fall
+    #(ref_delay_s * 1e9);
+    ref_ok = 1'b0;
+  end
+
+  always @(posedge vref_high or posedge lockout_ready) begin
+    disable reference_fall;
+    ref_ok = lockout_ready & vref_high;
+  end
+
+  always @(negedge lockout_ready) begin
+    disable reference_fall;
+    ref_ok = 1'b0;
+  end
 
   // --------------------------------------------------------------------------
   // Power-good comparator
@@ -317,7 +357,9 @@ module thrift_rail_model #(
     charge  = 0.0;
     ivin    = 0.0;
     #0;
-    if (vin >= uvlo_rise_v) vin_high = 1'b1;
+    if (vin * VREF_NOMINAL >= uvlo_rise_v * vref) vin_high = 1'b1;
+    if (vref >= ref_rise_v) vref_high = 1'b1;
+    ref_ok  = 1'b0;
     gate = vin;
 
     forever begin : step

@@ -12,7 +12,7 @@ module wake_tb;
   real  gload;
   logic clk   = 1'b0;
   logic en    = 1'b0;
-  logic bias_en, loop_en, pg, bias_ok, vin_ok, pg_raw;
+  logic bias_en, loop_en, pg, bias_ok, vin_ok, ref_ok, pg_raw;
   real  vout, gate, ivin, charge;
   string trace_file;
   int    trace;
@@ -22,6 +22,7 @@ module wake_tb;
       .en     (en),
       .bias_ok(bias_ok),
       .vin_ok (vin_ok),
+      .ref_ok (ref_ok),
       .pg_raw (pg_raw),
       .bias_en(bias_en),
       .loop_en(loop_en),
@@ -37,6 +38,7 @@ module wake_tb;
       .loop_en(loop_en),
       .bias_ok(bias_ok),
       .vin_ok (vin_ok),
+      .ref_ok (ref_ok),
       .pg_raw (pg_raw),
       .vout   (vout),
       .gate   (gate),

@@ -13,6 +13,7 @@ module thrift_rail_seq #(
     input  logic en,
     input  logic bias_ok,
     input  logic vin_ok,
+    input  logic ref_ok,
     input  logic pg_raw,
     output logic bias_en,
     output logic loop_en,
@@ -46,13 +47,13 @@ module thrift_rail_seq #(
   // --------------------------------------------------------------------------
   // Flops reset through this copy rather than the port itself. always_comb
   // runs once at time zero, so an enable already low then still clears them.
-  logic       enable_n;
+  logic       enabled;
   logic [1:0] enable_sync;
 
-  always_comb enable_n = en;
+  always_comb enabled = en;
 
-  always_ff @(posedge gated_clk or negedge enable_n) begin
-    if (!enable_n) enable_sync <= '0;
+  always_ff @(posedge gated_clk or negedge enabled) begin
+    if (!enabled) enable_sync <= '0;
     else enable_sync <= {enable_sync[0], 1'b1};
   end
 
@@ -61,21 +62,22 @@ module thrift_rail_seq #(
   // --------------------------------------------------------------------------
   // State machine reset
   // --------------------------------------------------------------------------
-  // Reset is asserted at once by enable, bias_ok or the VIN lockout low, and
-  // released through two flops, so an edge near a clock edge never splits
-  // the state.
-  logic       hold_n;
+  // Reset is asserted at once by enable, bias_ok, the VIN lockout or the
+  // reference detector low, and released through two flops, so an edge near
+  // a clock edge never splits the state. vin_ok compares a VIN tap with
+  // VREF, so it means nothing while ref_ok is low.
+  logic       ready;
   logic [1:0] ready_sync;
-  logic       run_n;
+  logic       running;
 
-  always_comb hold_n = en & bias_ok & vin_ok;
+  always_comb ready = en & bias_ok & vin_ok & ref_ok;
 
-  always_ff @(posedge gated_clk or negedge hold_n) begin
-    if (!hold_n) ready_sync <= '0;
+  always_ff @(posedge gated_clk or negedge ready) begin
+    if (!ready) ready_sync <= '0;
     else ready_sync <= {ready_sync[0], 1'b1};
   end
 
-  assign run_n = ready_sync[1];
+  assign running = ready_sync[1];
 
   // --------------------------------------------------------------------------
   // Loop release
@@ -85,8 +87,8 @@ module thrift_rail_seq #(
   // rising supply and VOUT overshoots by about 50 mV at ff, 85 C.
   logic [$clog2(WAIT_CYCLES+1)-1:0] wait_count;
 
-  always_ff @(posedge gated_clk or negedge run_n) begin
-    if (!run_n) begin
+  always_ff @(posedge gated_clk or negedge running) begin
+    if (!running) begin
       wait_count <= '0;
       loop_en    <= 1'b0;
     end else if (!loop_en) begin
@@ -104,12 +106,12 @@ module thrift_rail_seq #(
   logic [$clog2(PG_CYCLES+1)-1:0]  good_count;
   logic                            good_clear_n;
 
-  always_ff @(posedge gated_clk or negedge enable_n) begin
-    if (!enable_n) good_sync <= '0;
+  always_ff @(posedge gated_clk or negedge enabled) begin
+    if (!enabled) good_sync <= '0;
     else good_sync <= {good_sync[0], pg_raw};
   end
 
-  always_comb good_clear_n = run_n & pg_raw;
+  always_comb good_clear_n = running & pg_raw;
 
   always_ff @(posedge gated_clk or negedge good_clear_n) begin
     if (!good_clear_n) begin

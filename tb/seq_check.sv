@@ -40,6 +40,7 @@ module seq_check;
   logic en      = 1'b0;
   logic bias_ok = 1'b1;
   logic vin_ok  = 1'b1;
+  logic ref_ok  = 1'b1;
   logic pg_raw  = 1'b1;
   logic bias_en;
   logic loop_en;
@@ -50,6 +51,7 @@ module seq_check;
       .en     (en),
       .bias_ok(bias_ok),
       .vin_ok (vin_ok),
+      .ref_ok (ref_ok),
       .pg_raw (pg_raw),
       .bias_en(bias_en),
       .loop_en(loop_en),
@@ -153,13 +155,13 @@ module seq_check;
     first_count = latest(edge_after(raw_up, 1), sync_edge + PERIOD, loop_edge + PERIOD);
 
     plan(BIAS, en, edge_after(enable_up, 2));
-    plan(LOOP, en && bias_ok && vin_ok, loop_edge);
-    plan(GOOD, en && bias_ok && vin_ok && pg_raw, first_count + 7 * PERIOD);
+    plan(LOOP, en && bias_ok && vin_ok && ref_ok, loop_edge);
+    plan(GOOD, en && bias_ok && vin_ok && ref_ok && pg_raw, first_count + 7 * PERIOD);
   endfunction
 
   function automatic void start_reference();
     enable_up = en ? 0 : NONE;
-    hold_up   = (en && bias_ok && vin_ok) ? 0 : NONE;
+    hold_up   = (en && bias_ok && vin_ok && ref_ok) ? 0 : NONE;
     raw_up    = pg_raw ? 0 : NONE;
     raw_down  = NONE;
     sync_edge = (en && pg_raw) ? edge_after(0, 2) : NONE;
@@ -268,7 +270,7 @@ module seq_check;
     audit();
     if (value && !en) begin
       enable_up = now();
-      if (bias_ok && vin_ok) hold_up = now();
+      if (bias_ok && vin_ok && ref_ok) hold_up = now();
       if (pg_raw) sync_edge = edge_after(now(), 2);
     end
     if (!value) sync_edge = NONE;
@@ -278,15 +280,22 @@ module seq_check;
 
   task automatic set_bias_ok(logic value);
     audit();
-    if (value && !bias_ok && en && vin_ok) hold_up = now();
+    if (value && !bias_ok && en && vin_ok && ref_ok) hold_up = now();
     bias_ok = value;
     predict();
   endtask
 
   task automatic set_vin_ok(logic value);
     audit();
-    if (value && !vin_ok && en && bias_ok) hold_up = now();
+    if (value && !vin_ok && en && bias_ok && ref_ok) hold_up = now();
     vin_ok = value;
+    predict();
+  endtask
+
+  task automatic set_ref_ok(logic value);
+    audit();
+    if (value && !ref_ok && en && bias_ok && vin_ok) hold_up = now();
+    ref_ok = value;
     predict();
   endtask
 
@@ -602,6 +611,30 @@ module seq_check;
     set_bias_ok(1'b1);
     wait_for(SETTLE);
     shut_down(MIDDLE);
+
+    // reference lost while running, and back while vin_ok is still low
+    scene = "reference";
+    bring_up(LATE, MIDDLE, AFTER_FALL);
+    for (int index = 0; index < 6; index++) begin
+      at(1, offset(index + 1));
+      set_ref_ok(1'b0);
+      wait_for(600_000);
+      at(1, offset(index + 3));
+      set_ref_ok(1'b1);
+      wait_for(SETTLE);
+    end
+    at(1, MIDDLE);
+    set_vin_ok(1'b0);
+    wait_for(100_000);
+    set_ref_ok(1'b0);
+    wait_for(300_000);
+    at(1, LATE);
+    set_ref_ok(1'b1);
+    wait_for(200_000);
+    at(1, JUST_AFTER);
+    set_vin_ok(1'b1);
+    wait_for(SETTLE);
+    shut_down(LATE);
 
     scene = "end";
     audit();

@@ -30,6 +30,7 @@ module seq_reset_tb;
   logic en_low  = 1'b0;
   logic bias_ok = 1'b0;
   logic vin_ok  = 1'b0;
+  logic ref_ok  = 1'b0;
   logic pg_raw  = 1'b0;
   logic [2:0] outputs_high;
   logic [2:0] outputs_low;
@@ -39,6 +40,7 @@ module seq_reset_tb;
       .en     (en_high),
       .bias_ok(bias_ok),
       .vin_ok (vin_ok),
+      .ref_ok (ref_ok),
       .pg_raw (pg_raw),
       .bias_en(outputs_high[0]),
       .loop_en(outputs_high[1]),
@@ -50,6 +52,7 @@ module seq_reset_tb;
       .en     (en_low),
       .bias_ok(bias_ok),
       .vin_ok (vin_ok),
+      .ref_ok (ref_ok),
       .pg_raw (pg_raw),
       .bias_en(outputs_low[0]),
       .loop_en(outputs_low[1]),
@@ -102,12 +105,14 @@ module seq_reset_tb;
     $finish;
   end
 
-  // bias start, lockout release and pg_raw for the copy with enable high
+  // bias start, lockout release, reference and pg_raw for the copy with enable high
   initial begin
     #(5 * PERIOD + 13.0);
     bias_ok = 1'b1;
     #(7 * PERIOD);
     vin_ok = 1'b1;
+    #(3 * PERIOD);
+    ref_ok = 1'b1;
     #(30 * PERIOD);
     pg_raw = 1'b1;
   end

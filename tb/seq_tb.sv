@@ -34,6 +34,7 @@ module seq_tb;
   localparam int  BIAS_OK = 3;
   localparam int  VIN_OK  = 4;
   localparam int  RAW     = 5;
+  localparam int  REF_OK  = 6;
 
   // --------------------------------------------------------------------------
   // Sequencer and model
@@ -45,7 +46,7 @@ module seq_tb;
   logic clk   = 1'b0;
   logic en;
   logic raw_dip = 1'b0;
-  logic bias_en, loop_en, pg, bias_ok, vin_ok, model_pg_raw;
+  logic bias_en, loop_en, pg, bias_ok, vin_ok, ref_ok, model_pg_raw;
   real  vout, gate, ivin, charge;
   wire  pg_raw;
   wire  hold;
@@ -54,13 +55,14 @@ module seq_tb;
   // because load steps on the model hold pg_raw low for longer than a clock
   // period. The override can only pull pg_raw low.
   assign pg_raw = model_pg_raw & ~raw_dip;
-  assign hold   = en & bias_ok & vin_ok;
+  assign hold   = en & bias_ok & vin_ok & ref_ok;
 
   thrift_rail_seq sequencer (
       .clk    (clk),
       .en     (en),
       .bias_ok(bias_ok),
       .vin_ok (vin_ok),
+      .ref_ok (ref_ok),
       .pg_raw (pg_raw),
       .bias_en(bias_en),
       .loop_en(loop_en),
@@ -76,6 +78,7 @@ module seq_tb;
       .loop_en(loop_en),
       .bias_ok(bias_ok),
       .vin_ok (vin_ok),
+      .ref_ok (ref_ok),
       .pg_raw (model_pg_raw),
       .vout   (vout),
       .gate   (gate),
@@ -124,6 +127,7 @@ module seq_tb;
       GOOD:    return pg;
       BIAS_OK: return bias_ok;
       VIN_OK:  return vin_ok;
+      REF_OK:  return ref_ok;
       default: return pg_raw;
     endcase
   endfunction
@@ -135,6 +139,7 @@ module seq_tb;
       GOOD:    return "pg";
       BIAS_OK: return "bias_ok";
       VIN_OK:  return "vin_ok";
+      REF_OK:  return "ref_ok";
       default: return "pg_raw";
     endcase
   endfunction
@@ -172,7 +177,7 @@ module seq_tb;
     if (last_input == last_edge) check(1'b0, "an input of the sequencer moved on a rising clock edge");
   end
 
-  always @(en or bias_ok or vin_ok or pg_raw) begin
+  always @(en or bias_ok or vin_ok or ref_ok or pg_raw) begin
     last_input = $realtime;
     if (last_input == last_edge) check(1'b0, "an input of the sequencer moved on a rising clock edge");
   end
@@ -181,8 +186,8 @@ module seq_tb;
   // Reference
   // --------------------------------------------------------------------------
   // Expected outputs, counted in clock edges from the inputs: bias_en on the
-  // second edge with en high, loop_en on the 26th edge with en, bias_ok and
-  // vin_ok high, pg on the 8th edge in a row that sees pg_raw synchronised
+  // second edge with en high, loop_en on the 26th edge with en, bias_ok,
+  // vin_ok and ref_ok high, pg on the 8th edge in a row that sees pg_raw synchronised
   // high and loop_en high with no pg_raw dip since the edge before. Falls are
   // due at the instant of their cause.
   logic       expect_bias_en = 1'b0;
@@ -264,10 +269,11 @@ module seq_tb;
   // Continuous checks
   // --------------------------------------------------------------------------
   always begin
-    @(en or bias_ok or vin_ok or bias_en or loop_en or pg);
+    @(en or bias_ok or vin_ok or ref_ok or bias_en or loop_en or pg);
     #(SETTLE);
     flag(3, loop_en === 1'b1 && hold !== 1'b1,
-         $sformatf("loop_en high with en %b, bias_ok %b, vin_ok %b", en, bias_ok, vin_ok));
+         $sformatf("loop_en high with en %b, bias_ok %b, vin_ok %b, ref_ok %b", en, bias_ok, vin_ok,
+                   ref_ok));
     flag(4, bias_en === 1'b1 && en !== 1'b1, "bias_en high with en low");
     flag(5, pg === 1'b1 && loop_en !== 1'b1, "pg high with loop_en low");
   end
@@ -291,6 +297,7 @@ module seq_tb;
   real raw_rise     = 0.0;
   real raw_fall     = 0.0;
   real vin_ok_fall  = 0.0;
+  real ref_ok_fall  = 0.0;
   real rise_time[3] = '{0.0, 0.0, 0.0};
   real fall_time[3] = '{0.0, 0.0, 0.0};
   int  rises[3]     = '{0, 0, 0};
@@ -301,6 +308,7 @@ module seq_tb;
   always @(posedge pg_raw) raw_rise = $realtime;
   always @(negedge pg_raw) raw_fall = $realtime;
   always @(negedge vin_ok) vin_ok_fall = $realtime;
+  always @(negedge ref_ok) ref_ok_fall = $realtime;
 
   function automatic void note(int index, logic value);
     if (value === 1'b1) begin
@@ -388,6 +396,15 @@ module seq_tb;
     end
   endtask
 
+  task automatic ramp_vref(real target, real duration);
+    real start = vref;
+    int  steps = $rtoi(duration / 10.0);
+    for (int step = 1; step <= steps; step++) begin
+      #(duration / steps);
+      vref = start + (target - start) * step / steps;
+    end
+  endtask
+
   task automatic raise_enable();
     mark();
     en = 1'b1;
@@ -424,7 +441,7 @@ module seq_tb;
             $sformatf("bias_en rose %0d times, %0d edges after en, expected once after %0d",
                       rises[BIAS], edges_between(enable_rise, rise_time[BIAS]), SYNC_EDGES));
     check(edges_between(hold_rise, rise_time[LOOP]) == SYNC_EDGES + WAIT_CYCLES,
-          $sformatf("loop_en rose %0d edges after en, bias_ok and vin_ok were all high, expected %0d",
+          $sformatf("loop_en rose %0d edges after en, bias_ok, vin_ok and ref_ok were all high, expected %0d",
                     edges_between(hold_rise, rise_time[LOOP]), SYNC_EDGES + WAIT_CYCLES));
 
     due = edge_index(raw_rise) + SYNC_EDGES + PG_CYCLES;
@@ -665,6 +682,49 @@ module seq_tb;
     end
   endtask
 
+  // With VREF absent the lockout reads VIN as good, so only ref_ok may hold
+  // the loop off. The reference then arrives in 10 us.
+  task automatic late_reference();
+    bit seen;
+
+    scene = "VREF at 0 V at enable, arriving 30 us later in 10 us";
+    vref = 0.0;
+    align(1, offset(4));
+    raise_enable();
+    await(VIN_OK, WAKE_LIMIT, seen);
+    require(ref_ok === 1'b0, "ref_ok high with VREF at 0 V");
+    #(30_000.0);
+    check(rises[LOOP] == 0 && rises[GOOD] == 0, "loop_en or pg rose with VREF at 0 V");
+    ramp_vref(0.6, 10_000.0);
+    check_wake(1'b1);
+    shut_down();
+  endtask
+
+  // VREF stepped to 0 V in each phase of a wake: loop_en and pg must fall at
+  // the instant ref_ok falls, and a clean wake follows its return.
+  task automatic lost_reference();
+    for (int phase = 3; phase < 7; phase++) begin
+      scene = $sformatf("VREF lost for 1 us %s", phase_name(phase));
+      align(1, offset(phase));
+      raise_enable();
+      reach(phase, offset(phase + 1));
+      mark();
+      vref = 0.0;
+      #(1000.0);
+      check(ref_ok === 1'b0, "ref_ok still high 1 us after VREF fell to 0 V");
+      check(loop_en === 1'b0 && pg === 1'b0, "loop_en or pg still high 1 us after VREF fell");
+      if (falls[LOOP] > 0)
+        check(fall_time[LOOP] == ref_ok_fall, "loop_en did not fall at once with ref_ok");
+      if (falls[GOOD] > 0)
+        check(fall_time[GOOD] == ref_ok_fall, "pg did not fall at once with ref_ok");
+      check(falls[BIAS] == 0, "bias_en fell with VREF lost and en high");
+      mark();
+      ramp_vref(0.6, 1000.0);
+      check_wake(1'b0);
+      shut_down();
+    end
+  endtask
+
   task automatic good_dips();
     real    starts[5] = '{23.7, 97.9, 61.3, 40.3, 15.3};
     real    widths[5] = '{30.0, 2.0, 60.0, 150.0, 600.0};
@@ -738,6 +798,8 @@ module seq_tb;
     quick_restarts();
     lockouts_in_wait();
     brownouts_with_good();
+    late_reference();
+    lost_reference();
     good_dips();
     load_dip();
 
