@@ -6,11 +6,15 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/thrift_rail.toml
 CORNER  ?= tt
-BENCHES := wake stb load reg iq pd pg bias psrr noise pgcmp ea modes droop edges
+BENCHES := wake stb load reg iq pd pg bias psrr noise pgcmp ea modes droop edges line
 
-.PHONY: all deps sequencer logic capacitor divider layout flow test signoff main crossings model-params duty seq plots $(BENCHES) clean
+.PHONY: all tools deps sequencer logic capacitor divider layout flow test signoff main crossings model-params duty seq plots $(BENCHES) clean
 
-all: sequencer logic capacitor divider layout
+all: tools sequencer logic capacitor divider layout
+
+# one line naming a missing tool, variable or kit
+tools:
+	@bash flow/check_tools.sh
 
 # ----------------------------------------------------------------------------
 # Build
@@ -40,7 +44,11 @@ cells/div.spice: cells/div.py
 	$(PYTHON) $<
 
 # drawn core: ea, bias and miller into build/gds/
-layout:
+GDS := build/gds/ea.gds build/gds/bias.gds build/gds/miller.gds
+
+layout: $(GDS)
+
+$(GDS) &: layout/core.py
 	mkdir -p build/gds
 	$(KLAYOUT_PYTHON) layout/core.py build/gds
 
@@ -50,13 +58,13 @@ flow:
 
 # Python packages of meas/ and the tests
 deps:
-	$(PYTHON) -m pip install -q numpy scipy pytest
+	$(PYTHON) -m pip install -q --root-user-action=ignore numpy scipy pytest
 
 # datasheet figures: doc/plots.py runs its benches through signoff sim with the
 # drawn core extracted and draws doc/figures/, and doc/plot_layout.py renders
 # the drawn cells into doc/layout_*.png
 plots: all deps
-	$(PYTHON) -m pip install -q matplotlib
+	$(PYTHON) -m pip install -q --root-user-action=ignore matplotlib
 	$(PYTHON) doc/plots.py
 	$(KLAYOUT_PYTHON) doc/plot_layout.py
 

@@ -12,7 +12,7 @@
 xbias   vin vss bias_en ib_ea ib_cmp bias_ok bias
 xea     vin vss bias_en loop_en vref inn gate ib_ea ea
 xpass   vin vss gate vout loop_en pass
-xmiller vout gate miller
+xmiller vout gate vss miller
 xdiv    vout pgtap fb vss div
 xpgcmp  vin vss bias_en pgtap vref pg_raw ib_cmp vin_ok pgcmp
 xcout   vout vss cout

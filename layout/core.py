@@ -513,6 +513,12 @@ def draw_miller(layout):
         box(cell, "met1", low[0], low[1], high[2], low[1] + 0.6)
     ring(cell, *span, "p")
 
+    # substrate tie, so the resistor bodies and the plate's substrate capacitance land on vss
+    tie_y = span[1] - RING / 2
+    cuts(cell, "mcon", span[0] + 0.2, tie_y - 0.085, span[2] - 0.2, tie_y + 0.085, 0.17, 0.19)
+    box(cell, "met1", span[0] + 0.1, tie_y - 0.145, span[2] - 0.1, tie_y + 0.145)
+    label(cell, "met1", (span[0] + span[2]) / 2, tie_y, "vss")
+
     # mid: Cc's top plate to the first segment's lower head. The bottom plate's
     # capacitance to the substrate goes on vout, where it is lost in 200 pF; on
     # mid it made a pole with Rz near 30 MHz and cost 3 dB of gain margin.

@@ -7,7 +7,7 @@ model run: Miller capacitor and nulling resistor
 
 vo    vout  0     dc 1.2 ac 1
 vg    gate  0     dc 0.8
-xmil  vout gate miller
+xmil  vout gate 0 miller
 
 .control
 set num_threads=1
