@@ -45,8 +45,8 @@ tran 5n 290u
 * Peak and power-good
 * ----------------------------------------------------------------------------
 meas tran vout_peak_v max v(vout)
-let half = 0.9
-let false_high = (v(pg) gt half) * (v(vout) lt 1.08)
+* power-good is a VIN-level output, read against VIN/2 and above the noise floor
+let false_high = (v(pg) gt v(vin)/2) * (v(pg) gt 0.1) * (v(vout) lt 1.08)
 meas tran false_high_s integ false_high from=0 to=290u
 let false_high_ns = false_high_s*1e9
 
