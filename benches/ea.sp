@@ -21,10 +21,11 @@ clen  loop_en 0 5f
 * no load until 16 us, 2 mA from 20 us
 iload vout 0 pwl(0 0 16u 0 20u 2m)
 
-xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok vin_ok thrift_rail
+xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok vin_ok ref_ok thrift_rail
 cpg   pg_raw 0 5f
 cok   bias_ok 0 5f
 cvok  vin_ok 0 5f
+crok  ref_ok 0 5f
 
 * ----------------------------------------------------------------------------
 * Replicas of the signal path

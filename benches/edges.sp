@@ -20,10 +20,11 @@ iload vout 0 pwl(0 0 15u 0 15.01u 2m 25u 2m 25.01u 0
 +                35u 0 36u 2m 45u 2m 46u 0
 +                55u 0 65u 2m 75u 2m 85u 0)
 
-xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok vin_ok thrift_rail
+xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok vin_ok ref_ok thrift_rail
 cpg   pg_raw 0 5f
 cok   bias_ok 0 5f
 cvok  vin_ok 0 5f
+crok  ref_ok 0 5f
 
 .control
 set num_threads=1

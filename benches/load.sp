@@ -18,10 +18,11 @@ clen  loop_en 0 5f
 * light load from power-up, then the step up at 30 us and down at 60 us
 iload vout 0 pwl(0 0 5u 0 10u 0.1m 30u 0.1m 40u 2m 60u 2m 70u 0.1m)
 
-xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok vin_ok thrift_rail
+xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok vin_ok ref_ok thrift_rail
 cpg   pg_raw 0 5f
 cok   bias_ok 0 5f
 cvok  vin_ok 0 5f
+crok  ref_ok 0 5f
 
 .control
 set num_threads=1

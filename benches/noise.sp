@@ -17,10 +17,11 @@ cen   bias_en 0 5f
 clen  loop_en 0 5f
 iload vout 0 dc {iload} pwl(0 0 2u 0 4u {iload})
 
-xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok vin_ok thrift_rail
+xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok vin_ok ref_ok thrift_rail
 cpg   pg_raw 0 5f
 cok   bias_ok 0 5f
 cvok  vin_ok 0 5f
+crok  ref_ok 0 5f
 
 .control
 set num_threads=1

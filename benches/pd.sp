@@ -35,10 +35,10 @@ vclk  clks 0 pulse(0 {vdd} 20n 2n 2n 48n 100n)
 rclk  clks clk 1k
 cclk  clk 0 5f
 
-xseq  vin 0 clk en bias_ok vin_ok pg_raw bias_en loop_en pg thrift_rail_seq
+xseq  vin 0 clk en bias_ok vin_ok ref_ok pg_raw bias_en loop_en pg thrift_rail_seq
 cpg   pg 0 5f
 
-xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok vin_ok thrift_rail
+xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok vin_ok ref_ok thrift_rail
 
 .control
 set num_threads=1

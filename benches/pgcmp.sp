@@ -71,8 +71,9 @@ rinp   psrc  inp   7.5k
 * Device under test
 * ----------------------------------------------------------------------------
 
-xdut   vinc 0 en inp inn out ibs vin_ok pgcmp
+xdut   vinc 0 en inp inn out ibs vin_ok ref_ok pgcmp
 cvok   vin_ok 0 5f
+crok   ref_ok 0 5f
 cout   out   0     5f
 
 .tran 1n 140u 0 2n

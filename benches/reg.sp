@@ -18,10 +18,11 @@ cen   bias_en 0 5f
 clen  loop_en 0 5f
 iload vout 0 pwl(0 0 13u 0 14u 1m 23u 1m 24u 2m 33u 2m 34u 0 43u 0 44u 1m 53u 1m 54u 2m 63u 2m 64u 0 73u 0 74u 1m 83u 1m 84u 2m 95u 2m)
 
-xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok vin_ok thrift_rail
+xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok vin_ok ref_ok thrift_rail
 cpg   pg_raw 0 5f
 cok   bias_ok 0 5f
 cvok  vin_ok 0 5f
+crok  ref_ok 0 5f
 
 .control
 set num_threads=1

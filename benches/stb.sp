@@ -39,10 +39,11 @@ vpy   fbw n1 dc 0
 vinj  inn n1 dc 0 ac 1
 iinj  0 n1 dc 0 ac 0
 
-xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok vin_ok fb inn thrift_rail_loop
+xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok vin_ok ref_ok fb inn thrift_rail_loop
 cpg   pg_raw 0 5f
 cok   bias_ok 0 5f
 cvok  vin_ok 0 5f
+crok  ref_ok 0 5f
 
 .control
 set num_threads=1

@@ -32,7 +32,7 @@ cen   en 0 5f
 * ----------------------------------------------------------------------------
 * Macro
 * ----------------------------------------------------------------------------
-xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok vin_ok thrift_rail
+xdut  vin 0 vref bias_en loop_en vout pg_raw bias_ok vin_ok ref_ok thrift_rail
 
 .control
 set num_threads=1

@@ -1,8 +1,8 @@
 * ============================================================================
-* pgcmp.spice: power-good comparator with hysteresis, brown-out and droop pull-downs
+* pgcmp.spice: power-good comparator, VIN lockout and reference detector
 * ============================================================================
 
-.subckt pgcmp vin vss bias_en inp inn out ib vin_ok
+.subckt pgcmp vin vss bias_en inp inn out ib vin_ok ref_ok
 
 * ----------------------------------------------------------------------------
 * Enable
@@ -238,5 +238,63 @@ xmvp1  nv     hold    vin   vin  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 
 xmvp2  vin_ok ou2     nv    vin  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmvn1  vin_ok ou2     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmvn2  vin_ok hold    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ----------------------------------------------------------------------------
+* Reference detector
+* ----------------------------------------------------------------------------
+
+* The threshold is the Vgs of xmqgd on two mirror units plus the offset of a
+* pair made 4:1 on purpose, so it is set by the bias current and not by
+* VREF or VIN. The diode's Vgs falls with temperature while the pair's
+* offset rises, which keeps the threshold near 0.5 V at every corner.
+xmqg1  refg   ib      vin   vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqg2  refg   ib      vin   vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqgd  refg   refg    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=140 l=2 nf=4 ad=20.3 as=30.45 pd=141.16 ps=211.74
+
+* tail, 1.5 uA
+xmqt1  refcs  ib      vin   vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqt2  refcs  ib      vin   vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqt3  refcs  ib      vin   vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* pair, four units on VREF against one on refg, bulk on the common source
+xmqa1  refa   inn     refcs refcs sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqa2  refa   inn     refcs refcs sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqa3  refa   inn     refcs refcs sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqa4  refa   inn     refcs refcs sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmqb   refb   refg    refcs refcs sky130_fd_pr__pfet_01v8_lvt w=4 l=8 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* mirror load
+xmqlb  refb   refb    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqla  refa   refb    vss   vss  sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* Second stage, refo high while VREF is above the threshold. With VREF at
+* 0 V the pair's common source sits only one Vsg above ground, so refa
+* cannot rise far and the stage must trip low, hence the short LVT device.
+xmqo   refo   refa    vss   vss  sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqop  refo   ib      vin   vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqip  refob  refo    vin   vin  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
+xmqin  refob  refo    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* Hysteresis. Four stacked units, about 0.12 uA, are steered into refb while
+* VREF is present, so the pair must pull refa up against a larger sink
+* before refo falls. While refo is low the current is dumped to vss, as in
+* the power-good hysteresis.
+xmqh1  refh1  ib      vin   vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqh2  refh2  ib      refh1 vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqh3  refh3  ib      refh2 vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqh4  refhs  ib      refh3 vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqhw  refb   refob   refhs vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmqhd  vss    refo    refhs vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* power-down clamps
+xmqca  refa   enb     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmqco  refo   enb     vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* ref_ok = not (refob or hold), so it stays low while the bias starts and
+* whenever the brown-out detector holds the comparator off
+xmqfp1 nref   hold    vin   vin  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqfp2 ref_ok refob   nref  vin  sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqfn1 ref_ok refob   vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmqfn2 ref_ok hold    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 .ends pgcmp

@@ -20,7 +20,7 @@ set_timing_derate -late  1.05
 # ----------------------------------------------------------------------------
 # Ports
 # ----------------------------------------------------------------------------
-set async_inputs [get_ports {en bias_ok vin_ok pg_raw}]
+set async_inputs [get_ports {en bias_ok vin_ok ref_ok pg_raw}]
 
 set_driving_cell -lib_cell sky130_fd_sc_hd__inv_1 -pin Y [all_inputs]
 set_load 0.01 [all_outputs]

@@ -108,14 +108,15 @@ module idle_vin;
   real  vin = 0.0, vref = 0.6, iload = 0.0, gload = 0.0;
   real  vout, gate, ivin, charge, highest = 0.0;
   logic clk = 1'b0, en = 1'b0;
-  logic bias_en, loop_en, pg, bias_ok, vin_ok, pg_raw;
+  logic bias_en, loop_en, pg, bias_ok, vin_ok, ref_ok, pg_raw;
 
   thrift_rail_seq sequencer (.clk(clk), .en(en), .bias_ok(bias_ok), .vin_ok(vin_ok),
-                             .pg_raw(pg_raw), .bias_en(bias_en), .loop_en(loop_en), .pg(pg));
+                             .ref_ok(ref_ok), .pg_raw(pg_raw), .bias_en(bias_en),
+                             .loop_en(loop_en), .pg(pg));
   thrift_rail_model analog (.vin(vin), .vref(vref), .iload(iload), .gload(gload),
                             .bias_en(bias_en), .loop_en(loop_en), .bias_ok(bias_ok),
-                            .vin_ok(vin_ok), .pg_raw(pg_raw), .vout(vout), .gate(gate),
-                            .ivin(ivin), .charge(charge));
+                            .vin_ok(vin_ok), .ref_ok(ref_ok), .pg_raw(pg_raw), .vout(vout),
+                            .gate(gate), .ivin(ivin), .charge(charge));
 
   initial begin
     #21;
