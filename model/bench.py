@@ -206,7 +206,8 @@ def characterise(folder, vdd):
     divider = block(folder, "div", ["div_r_ohm", "div_fb", "div_pg"])
     comparator = block(folder, "pgcmp", ["pg_rise_v", "pg_fall_v", "pg_delay_s", "i_cmp_a",
                                          "i_cmp_off_a", "uvlo_fall_v", "uvlo_rise_v",
-                                         "lockout_start_s"])
+                                         "lockout_start_s", "ref_rise_v", "ref_fall_v",
+                                         "ref_delay_s"])
     bank = block(folder, "cout", ["cout_bank_f"])
 
     params = {
@@ -232,7 +233,8 @@ def characterise(folder, vdd):
     params["cout_f"] = bank["cout_bank_f"] + wire_load("vout")
     for name in ["div_r_ohm", "div_fb", "div_pg"]:
         params[name] = divider[name]
-    for name in ["pg_delay_s", "lockout_start_s", "pg_rise_v", "pg_fall_v", "uvlo_rise_v", "uvlo_fall_v"]:
+    for name in ["pg_delay_s", "lockout_start_s", "pg_rise_v", "pg_fall_v", "uvlo_rise_v", "uvlo_fall_v",
+                 "ref_delay_s", "ref_rise_v", "ref_fall_v"]:
         params[name] = comparator[name]
     return params
 

@@ -78,7 +78,8 @@ def known_lines():
 
 
 @pytest.mark.parametrize("case", ["missing_file", "garbled_value", "missing_name", "unknown_name",
-                                  "repeated_name", "negative_capacitor", "truncated"])
+                                  "repeated_name", "negative_capacitor", "truncated",
+                                  "missing_reference_point", "reference_points_swapped"])
 def test_bad_parameter_file_fails(compiled, tmp_path, case):
     lines = known_lines()
     params = tmp_path / "params.txt"
@@ -94,6 +95,10 @@ def test_bad_parameter_file_fails(compiled, tmp_path, case):
         lines = [line.replace("1e-10", "-1e-10") if line.startswith("cout_f") else line for line in lines]
     elif case == "truncated":
         lines = lines[:len(lines) // 2]
+    elif case == "missing_reference_point":
+        lines = [line for line in lines if not line.startswith("ref_fall_v")]
+    elif case == "reference_points_swapped":
+        lines = [line.replace("0.48", "0.52") if line.startswith("ref_fall_v") else line for line in lines]
     if case != "missing_file":
         params.write_text("\n".join(lines) + "\n")
     done, trace = run_model(compiled, params)

@@ -1,4 +1,4 @@
-model run: power-good trips, delay, supply current and VIN lockout
+model run: power-good trips, delay, supply current, VIN lockout and reference detector
 * ============================================================================
 * pgcmp.sp: comparator fed from the bias block, inputs through real impedances
 * ============================================================================
@@ -19,7 +19,8 @@ vrefa  vref_a 0 {vref}
 cgate  gate_a 0 1p
 cok    bias_ok 0 5f
 
-vinn   rsrc  0     {vref}
+* VREF down and up through the detector at 10 mV/us from 100 us, then lost
+vinn   rsrc  0     pwl(0 {vref} 100u {vref} 120u 0.4 140u {vref} 145u {vref} 145.001u 0)
 rinn   rsrc  inn   10k
 
 * 10 mV steps at 8 and 10 us, then a triangle of +-12 mV over 50 us
@@ -28,14 +29,15 @@ vinp   psrc  0     pwl(0 {vref-0.01} 8u {vref-0.01} 8.002u {vref+0.01} 10u {vref
 +                      63u {vref-0.012} 64u {vref-0.012} 65u {vref+0.04})
 rinp   psrc  inp   7.5k
 
-xdut   vinc 0 en inp inn out ib vin_ok pgcmp
+xdut   vinc 0 en inp inn out ib vin_ok ref_ok pgcmp
 cvok   vin_ok 0 5f
+crok   ref_ok 0 5f
 cout   out   0     5f
 
 .control
 set num_threads=1
-save v(vin) v(out) v(inp) v(inn) v(vin_ok) i(vmc)
-tran 2n 100u 0 20n
+save v(vin) v(out) v(inp) v(inn) v(vin_ok) v(ref_ok) i(vmc)
+tran 2n 148u 0 20n
 let vdiff = v(inp) - v(inn)
 meas tran vdd_v  find v(vin) at=1u
 let half = vdd_v/2
@@ -61,6 +63,14 @@ meas tran t_uv_fall when v(vin_ok)=vhalf fall=1 from=70u to=84u
 meas tran uvlo_fall_v find v(vin) at=t_uv_fall
 meas tran t_uv_rise when v(vin_ok)=vhalf rise=1 from=84u to=98u
 meas tran uvlo_rise_v find v(vin) at=t_uv_rise
+meas tran t_ref_fall when v(ref_ok)=vhalf fall=1 from=100u to=120u
+meas tran ref_fall_v find v(inn) at=t_ref_fall
+meas tran t_ref_rise when v(ref_ok)=vhalf rise=1 from=120u to=140u
+meas tran ref_rise_v find v(inn) at=t_ref_rise
+meas tran t_ref_lost when v(inn)=ref_fall_v fall=1 from=144.9u to=148u
+meas tran t_ref_low when v(ref_ok)=vhalf fall=1 from=144.9u to=148u
+let ref_delay_s = t_ref_low - t_ref_lost
 print pg_rise_v pg_fall_v pg_delay_s i_cmp_a i_cmp_off_a uvlo_fall_v uvlo_rise_v lockout_start_s
+print ref_rise_v ref_fall_v ref_delay_s
 .endc
 .end
