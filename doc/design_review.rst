@@ -210,6 +210,27 @@ is listed in ``signoff/pending``.
      - pgcmp bench at every corner (icc_ua, with the block alone); a run of the loop with the
        amplifier's and the comparator's supplies metered (tt, ss_cold, ff_hot), not kept as a
        bench; iq row at tt; the crossings sweep.
+   * - M1
+     - tt, 1 mA, VREF at 0 V until 15 us and then ramping to 0.6 V: the lockout compares a VIN
+       tap with VREF, so it reports VIN good, the loop follows 2 VREF and power-good rises with
+       VOUT at 0.58 V.
+     - serious
+     - A reference detector in ``pgcmp`` (``ref_ok``) compares VREF with the Vgs of a diode on
+       the bias current plus the offset of a pair made 4:1, and holds the state machine's reset
+       like ``vin_ok``. Its threshold lies near 0.5 V with about 20 mV of hysteresis, and it falls
+       within 50 ns when VREF is lost.
+     - refdet bench at every corner (rows ref_rise, ref_fall, ref_delay, ref_early) and over 20
+       seeds at ss_cold and ff_hot (ref_rise_mm, ref_fall_mm); vref bench at 0 and 2 mA at every
+       corner (rows vref_pg_false_high, vref_peak).
+   * - N1
+     - VREF ramping through the detector's threshold at 0.6 V/ms, or stepping to 0.52 V: the
+       untrimmed detector takes it for a good reference, and power-good stays high with VOUT
+       at 80 to 90 %.
+     - serious
+     - None in the detector. The window of the pin against the trimmed reference closes it
+       (architecture, section 16), and the datasheet states the reference's input condition.
+     - vref_slow bench at 0 and 2 mA at every corner (row vref_slow_pg_false_high), a listed
+       miss in ``signoff/pending``.
    * - V1
      - Review of the lockout, read after it was built: over 20 mismatch seeds its release point
        spread by 12 mV a sigma, to a mean + 3 sigma of 1.614 V at ss_cold and 1.617 V at ss,

@@ -29,7 +29,7 @@ the sign-off simulates them as extracted inside the whole loop.
           ┌─────▼─────┴─┐               └──────────────┘               └── load 0 to 2 mA
           │ pgcmp, VIN  │◄── VREF
           │ lockout     │
-          └─────┬───────┘ pg_raw, vin_ok
+          └─────┬───────┘ pg_raw, vin_ok, ref_ok
           ┌─────▼────────────────┐   CLK 10 MHz, EN
           │ thrift_rail_seq (SV) ├──► bias_en, loop_en, PG
           └──────────────────────┘
@@ -38,8 +38,9 @@ the sign-off simulates them as extracted inside the whole loop.
 The leaf blocks are SPICE subcircuits in `cells/`, one a file, hand-written except the divider and
 the output capacitor, whose regular netlists are written by `cells/div.py` and `cells/cout.py`. The parent
 `cells/thrift_rail.spice` wires them with the output capacitor and estimated wire loads, with ports
-`vin vss vref bias_en loop_en vout pg_raw bias_ok vin_ok`. The sequencer's state machine is held in
-reset until both `bias_ok` and `vin_ok` are high, and it releases the loop 24 cycles later.
+`vin vss vref bias_en loop_en vout pg_raw bias_ok vin_ok ref_ok`. The sequencer's state machine is
+held in reset until `bias_ok`, `vin_ok` and `ref_ok` are all high, and it releases the loop 24
+cycles later.
 
 | cell     | ports                                        | function                                               |
 |----------|----------------------------------------------|--------------------------------------------------------|
@@ -48,7 +49,7 @@ reset until both `bias_ok` and `vin_ok` are high, and it releases the loop 24 cy
 | `pass`   | `vin vss gate vout loop_en`                  | 560/0.25 um PMOS, gate clamp and VOUT pull-down         |
 | `miller` | `vout gate`                                  | 6.0 pF MIM in series with 16 kohm res_high_po           |
 | `div`    | `vout pgtap fb vss`                          | 26 res_high_po units, fb at unit 13, pgtap at unit 14   |
-| `pgcmp`  | `vin vss bias_en inp inn out ib vin_ok`      | power-good comparator (1.5 mV hysteresis, brown-out and droop pull-downs) and the VIN lockout (vin_ok, about 1.56 V up and 1.51 V down) |
+| `pgcmp`  | `vin vss bias_en inp inn out ib vin_ok ref_ok` | power-good comparator (1.5 mV hysteresis, brown-out and droop pull-downs), the VIN lockout (vin_ok, about 1.56 V up and 1.51 V down) and the reference detector (ref_ok, VREF above about 0.5 V) |
 | `cout`   | `vout vss`                                   | 110 MIM units of 30 x 30 um, written by `cells/cout.py` |
 
 ## 2. Results

@@ -32,7 +32,7 @@ is pulled to ground, the pass gate is tied to VIN and no block draws bias.
           ┌─────▼─────┴─┐               └──────────────┘               └── load 0 to 2 mA
           │ pgcmp, VIN  │◄── VREF
           │ lockout     │
-          └─────┬───────┘ pg_raw, vin_ok
+          └─────┬───────┘ pg_raw, vin_ok, ref_ok
           ┌─────▼────────────────┐   CLK 10 MHz, EN
           │ thrift_rail_seq (SV) ├──► bias_en, loop_en, PG
           └──────────────────────┘
@@ -69,6 +69,12 @@ The macro meets every figure of section 4 within the conditions below.
 | load current | 0 | | 2 | mA |
 | ambient temperature | -40 | 27 | 85 | C |
 | clock | | 10 | | MHz |
+
+A reference detector holds the loop off and power-good low while VREF is below a threshold of
+about 0.5 V that the bias block sets. It cannot tell a VREF just above that threshold from 0.6 V,
+so VREF must rise to 0.6 V at least as fast as 0.6 V in 10 us and must never rest between 0.45 and
+0.56 V with EN high. A slower rise, or a drop to such a level, can leave power-good high with VOUT
+between 80 and 90 % of 1.2 V.
 
 The sign-off corners are tt (1.8 V, 27 C, typical resistors and capacitors), ss_cold (1.62 V,
 -40 C, slow devices, high resistors and capacitors) and ff_hot (1.98 V, 85 C, fast devices, low
