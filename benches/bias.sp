@@ -25,7 +25,7 @@ vla   vla   0     {vdd}
 xlea  vla 0 ena ena vrefa vrefa gatea dea ea
 vmea  dea iea 0
 cga   gatea 0 1p
-xlca  vla 0 ena vrefa vrefa pga dca vokla pgcmp
+xlca  vla 0 ena vrefa vrefa pga dca vokla vla pgcmp
 vmca  dca icmpa 0
 cpga  pga 0 5f
 vrefa vrefa 0 0.6
@@ -42,7 +42,7 @@ clokb okb   0     5f
 xleb  vb 0 enb enb vrefb vrefb gateb deb ea
 vmeb  deb ieb 0
 cgb   gateb 0 1p
-xlcb  vb 0 enb vrefb vrefb pgb dcb voklb pgcmp
+xlcb  vb 0 enb vrefb vrefb pgb dcb voklb vb pgcmp
 vmcb  dcb icmpb 0
 cpgb  pgb 0 5f
 vrefb vrefb 0 pwl(0 0 1u 0 11u 0.6)

@@ -71,7 +71,7 @@ rinp   psrc  inp   7.5k
 * Device under test
 * ----------------------------------------------------------------------------
 
-xdut   vinc 0 en inp inn out ibs vin_ok pgcmp
+xdut   vinc 0 en inp inn out ibs vin_ok vinc pgcmp
 cvok   vin_ok 0 5f
 cout   out   0     5f
 

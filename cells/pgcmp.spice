@@ -2,7 +2,7 @@
 * pgcmp.spice: power-good comparator with hysteresis, brown-out and droop pull-downs
 * ============================================================================
 
-.subckt pgcmp vin vss bias_en inp inn out ib vin_ok
+.subckt pgcmp vin vss bias_en inp inn out ib vin_ok ilim
 
 * ----------------------------------------------------------------------------
 * Enable
@@ -45,6 +45,12 @@ xmt12 cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=
 
 * second stage load, 0.5 uA
 xmgp  o2    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* current limit reference for the pass block, 2 uA
+xmil1 ilim  ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmil2 ilim  ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmil3 ilim  ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmil4 ilim  ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
 * Input stage

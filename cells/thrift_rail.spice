@@ -14,7 +14,7 @@ xea     vin vss bias_en loop_en vref inn gate ib_ea ea
 xpass   vin vss gate vout loop_en pass
 xmiller vout gate miller
 xdiv    vout pgtap fb vss div
-xpgcmp  vin vss bias_en pgtap vref pg_raw ib_cmp vin_ok pgcmp
+xpgcmp  vin vss bias_en pgtap vref pg_raw ib_cmp vin_ok ilim pgcmp
 xcout   vout vss cout
 
 * estimated wire loads

@@ -18,7 +18,7 @@ vref  vref  0     0.6
 xea   vl 0 en en vref vref gl dea ea
 vmea  dea   iea   0
 cgl   gl    0     1p
-xcmp  vl 0 en vref vref pgl dcmp vokl pgcmp
+xcmp  vl 0 en vref vref pgl dcmp vokl vl pgcmp
 vmcmp dcmp  icmp  0
 cpgl  pgl   0     5f
 

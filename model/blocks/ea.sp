@@ -11,7 +11,7 @@ vens  ensrc 0     pwl(0 0 1u 0 1.005u {vdd})
 ren   ensrc en    1k
 xbias vsup 0 en iea icmp ok bias
 cok   ok    0     5f
-xcmp  vsup 0 en vref vref pgl dcmp vokl pgcmp
+xcmp  vsup 0 en vref vref pgl dcmp vokl vsup pgcmp
 vmcmp dcmp  icmp  0
 cpgl  pgl   0     5f
 

@@ -28,7 +28,7 @@ vinp   psrc  0     pwl(0 {vref-0.01} 8u {vref-0.01} 8.002u {vref+0.01} 10u {vref
 +                      63u {vref-0.012} 64u {vref-0.012} 65u {vref+0.04})
 rinp   psrc  inp   7.5k
 
-xdut   vinc 0 en inp inn out ib vin_ok pgcmp
+xdut   vinc 0 en inp inn out ib vin_ok vinc pgcmp
 cvok   vin_ok 0 5f
 cout   out   0     5f
 

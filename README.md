@@ -48,7 +48,7 @@ reset until both `bias_ok` and `vin_ok` are high, and it releases the loop 24 cy
 | `pass`   | `vin vss gate vout loop_en`                  | 560/0.25 um PMOS, gate clamp and VOUT pull-down         |
 | `miller` | `vout gate`                                  | 6.0 pF MIM in series with 16 kohm res_high_po           |
 | `div`    | `vout pgtap fb vss`                          | 26 res_high_po units, fb at unit 13, pgtap at unit 14   |
-| `pgcmp`  | `vin vss bias_en inp inn out ib vin_ok`      | power-good comparator (1.5 mV hysteresis, brown-out and droop pull-downs) and the VIN lockout (vin_ok, about 1.56 V up and 1.51 V down) |
+| `pgcmp`  | `vin vss bias_en inp inn out ib vin_ok ilim` | power-good comparator (1.5 mV hysteresis, brown-out and droop pull-downs) and the VIN lockout (vin_ok, about 1.56 V up and 1.51 V down), and the current limit's 2 uA reference (ilim) |
 | `cout`   | `vout vss`                                   | 110 MIM units of 30 x 30 um, written by `cells/cout.py` |
 
 ## 2. Results
