@@ -11,7 +11,7 @@
 .subckt thrift_rail_loop vin vss vref bias_en loop_en vout pg_raw bias_ok vin_ok fb inn
 xbias   vin vss bias_en ib_ea ib_cmp bias_ok bias
 xea     vin vss bias_en loop_en vref inn gate ib_ea ea
-xpass   vin vss gate vout loop_en pass
+xpass   vin vss gate vout loop_en ilim pass
 xmiller vout gate miller
 xdiv    vout pgtap fb vss div
 xpgcmp  vin vss bias_en pgtap vref pg_raw ib_cmp vin_ok ilim pgcmp
@@ -29,6 +29,7 @@ cw_ibcmp  ib_cmp vss 10f
 cw_pgraw  pg_raw vss 10f
 cw_biasok bias_ok vss 10f
 cw_vinok  vin_ok vss 10f
+cw_ilim   ilim   vss 20f
 .ends thrift_rail_loop
 
 * ----------------------------------------------------------------------------

@@ -15,7 +15,7 @@ ven   len   0     pwl(0 {vdd} 30u {vdd} 30.01u 0)
 vg    gate  0     pwl(0 {vdd} 1u {vdd} 15u {vdd-1.4} 15.01u {vdd} 16u {vdd} 30u {vdd-1.4}
 +                     30.01u {vdd})
 vo    vout  0     pwl(0 1.2 15.5u 1.2 15.51u 0.6 32u 0.6 32.01u 0)
-xpass vinp 0 gate vout len pass
+xpass vinp 0 gate vout len vinp pass
 
 .control
 set num_threads=1

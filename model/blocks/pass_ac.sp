@@ -13,7 +13,7 @@ vsup  vin   0     {vdd}
 ven   len   0     {vdd}
 vg    gate  0     dc {vg_dc} ac {g_ac}
 vo    vout  0     dc 1.2 ac {d_ac}
-xpass vin 0 gate vout len pass
+xpass vin 0 gate vout len vin pass
 
 .control
 set num_threads=1

@@ -45,7 +45,7 @@ reset until both `bias_ok` and `vin_ok` are high, and it releases the loop 24 cy
 |----------|----------------------------------------------|--------------------------------------------------------|
 | `bias`   | `vin vss bias_en ib_ea ib_cmp bias_ok`       | beta-multiplier with start-up, sinks 4 uA and 1 uA, raises bias_ok |
 | `ea`     | `vin vss bias_en loop_en inp inn out ib`     | folded cascode, pfet_01v8_lvt pair, 10 uA tail; loop_en low stops its output sinking |
-| `pass`   | `vin vss gate vout loop_en`                  | 560/0.25 um PMOS, gate clamp and VOUT pull-down         |
+| `pass`   | `vin vss gate vout loop_en ilim`             | 560/0.25 um PMOS, current limit, gate clamp and VOUT pull-down |
 | `miller` | `vout gate`                                  | 6.0 pF MIM in series with 16 kohm res_high_po           |
 | `div`    | `vout pgtap fb vss`                          | 26 res_high_po units, fb at unit 13, pgtap at unit 14   |
 | `pgcmp`  | `vin vss bias_en inp inn out ib vin_ok ilim` | power-good comparator (1.5 mV hysteresis, brown-out and droop pull-downs) and the VIN lockout (vin_ok, about 1.56 V up and 1.51 V down), and the current limit's 2 uA reference (ilim) |
