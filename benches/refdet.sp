@@ -49,7 +49,7 @@ rinp   psrc  inp   7.5k
 * ----------------------------------------------------------------------------
 * Device under test
 * ----------------------------------------------------------------------------
-xdut   vinc 0 en inp inn out ib vin_ok ref_ok pgcmp
+xdut   vinc 0 en inp inn out ib vin_ok ref_ok vinc pgcmp
 cout   out    0    5f
 cvok   vin_ok 0    5f
 cref   ref_ok 0    10f
