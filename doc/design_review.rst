@@ -7,7 +7,8 @@ thrift-rail design review table
 
 The plan was reviewed before design work, and a second reading of the plan and the
 specification added three cases (S1 to S3). A review of the first landing added L1 to L9, each
-shown by a short run of the landed testbenches. The table below gives each finding with its
+shown by a short run of the landed testbenches, and a review of the landed brief added M1 to
+M11, with N1 and N4 from a review of the plan beyond it. The table below gives each finding with its
 failing case, its severity, the fix that the design carries and the test or run that covers
 it. "Pending" names the part that will cover a finding once it is built, and every such part
 is listed in ``signoff/pending``.
@@ -86,7 +87,8 @@ is listed in ``signoff/pending``.
      - About 90 runs at 3 minutes each exceed the CI time.
      - moderate
      - One CPU-minute a run at most, mismatch samples at tt only.
-     - Run times in the signoff report and the CI log.
+     - Stage times printed by ``.ci/run`` and the CI budget table, which replaced this finding's
+       target with the one of M4.
    * - R11
      - A well-damped loop rings below the default tolerance, and reading "no ringing" as
        zeta = 1 gives a false 10 degree difference.
@@ -207,9 +209,8 @@ is listed in ``signoff/pending``.
        done. The comparator draws 17.5 uA at tt and 24.0 uA at ff, 85 C, over its 10 uA, because
        it now carries the lockout (4.7 uA of divider and 1.5 uA) and a 6 uA tail for speed. The
        crossings sweep sets the kit's start-up lines.
-     - pgcmp bench at every corner (icc_ua, with the block alone); a run of the loop with the
-       amplifier's and the comparator's supplies metered (tt, ss_cold, ff_hot), not kept as a
-       bench; iq row at tt; the crossings sweep.
+     - pgcmp bench at every corner (icc_ua, with the block alone); iq row at tt; the crossings
+       sweep.
    * - M1
      - tt, 1 mA, VREF at 0 V until 15 us and then ramping to 0.6 V: the lockout compares a VIN
        tap with VREF, so it reports VIN good, the loop follows 2 VREF and power-good rises with
@@ -222,6 +223,78 @@ is listed in ``signoff/pending``.
      - refdet bench at every corner (rows ref_rise, ref_fall, ref_delay, ref_early) and over 20
        seeds at ss_cold and ff_hot (ref_rise_mm, ref_fall_mm); vref bench at 0 and 2 mA at every
        corner (rows vref_pg_false_high, vref_peak).
+   * - M2
+     - Static enables, VOUT shorted through 0.1 ohm: the gate falls to 6 to 10 mV, the pass device
+       draws 52.8 mA at tt and 80.3 mA at ff_hot, and VOUT peaks at 1.72 and 1.96 V on release.
+     - serious
+     - A current limit in ``pass``: a sense slice of 1/112 of the pass width shares its gate and
+       source, its current is mirrored 24:1 against 2 uA from the comparator's bias mirror, and the
+       surplus is mirrored 20 times onto the gate as a pull-up.
+     - ilim bench at every corner (rows ilim_onset, ilim_short, ilim_10ohm, ilim_100ohm,
+       ilim_ripple) and over 20 seeds at ss_cold (ilim_onset_mm); short bench at every corner
+       (short_current, short_recovery, short_pg_lag, short_pg_false_high); planted fault
+       ``ilim_sense_ratio``.
+   * - M3
+     - VIN stepping 1.62 to 1.98 V and back with 1 us edges: VOUT reaches 1.074 and 1.294 V at
+       ss_cold, and no row bounds the VIN slew.
+     - moderate
+     - None in the circuit. The datasheet states the slew at which VOUT stays inside 3 %.
+     - line bench at 0 and 1 mA at every corner (rows line_error and line_pg_false_high at
+       10 us edges; 4 us, 1 us and 100 ns edges recorded).
+   * - M4
+     - The droop bench takes about 25 CPU-minutes a corner and the pg mismatch rows about 14,
+       and nothing records the run times.
+     - moderate
+     - Long records start from the state they need, seeded rows run on the smallest circuit, the
+       kit-cell sequencer is kept to one short run a corner, and ``.ci/run`` prints each stage's
+       time.
+     - The CI budget table, from the ``.ci/run`` log it names.
+   * - M5
+     - The datasheet claimed that nothing had changed since its run, and the README mixed
+       figures of different runs without naming a revision.
+     - moderate
+     - Every figure names its revision and command; the characteristics table carries a unit in
+       every cell and is written by ``doc/characteristics.py`` from the committed values of the
+       named run, with a generated marker.
+     - tests of ``doc/characteristics.py``; the datasheet's generated block.
+   * - M6
+     - The extracted ``miller`` cell tied Rz's bodies and 8.4 fF of substrate capacitance to an
+       untied node.
+     - minor
+     - ``miller`` has a vss port, and its resistor ring is brought out on metal 1 as vss.
+     - lvs of ``miller`` (three ports); the extracted netlist has no untied node.
+   * - M7
+     - The d_cosim bridges drove the logic's outputs at 1.8 V through brown-outs to 0.7 V.
+     - moderate
+     - The bridges read the logic's inputs against VIN/2 and drive its outputs at VIN.
+     - modes bench at every corner, rerun with the new bridges.
+   * - M8
+     - A new user met 230 lines of results before the commands, no list of the tools, and a
+       misleading error with an empty kit folder.
+     - moderate
+     - A short README with the tools, variables and two commands at the top; one-line errors for
+       a missing kit, tool or variable; layout targets with prerequisites; quiet pip.
+     - ``tests/test_tools.py``; a clean clone with an empty HOME in CI.
+   * - M9
+     - ``enable_n`` and ``run_n`` were high while enabled and running; the review table cited
+       runs that were not kept; some cell comments carried history.
+     - minor
+     - ``enabled``, ``ready`` and ``running`` in the sequencer; the R10 and L9 entries cite only
+       what exists; history moved to the log of design failures.
+     - Reading.
+   * - M10
+     - A 0 to 5 mA step in 1 us with power-good high left it high below 90 % for 19 ns (ff_hot)
+       and 31 ns (tt).
+     - moderate
+     - None required by a row, since the load is outside the rating. The datasheet states the
+       load and edge for which power-good is honest.
+     - beyond bench at every corner (figures only).
+   * - M11
+     - A 0.1 ohm short collapses 200 pF in well under a nanosecond, faster than any comparator.
+     - minor
+     - The short bench's row bounds the lag: power-good low within 10 ns of VOUT crossing 90 %,
+       never high below it after that.
+     - short bench at every corner (rows short_pg_lag, short_pg_false_high).
    * - N1
      - VREF ramping through the detector's threshold at 0.6 V/ms, or stepping to 0.52 V: the
        untrimmed detector takes it for a good reference, and power-good stays high with VOUT
@@ -231,6 +304,13 @@ is listed in ``signoff/pending``.
        (architecture, section 16), and the datasheet states the reference's input condition.
      - vref_slow bench at 0 and 2 mA at every corner (row vref_slow_pg_false_high), a listed
        miss in ``signoff/pending``.
+   * - N4
+     - 240 CPU-minutes are available in 30 minutes on 8 cores and the landed run used them; the
+       plan bounded no total.
+     - moderate
+     - A budget of 150 CPU-minutes with no run over 10, seeded rows on the smallest circuit,
+       d_cosim in every row but one short kit-cell run a corner.
+     - The CI budget table and the stage times of ``.ci/run``.
    * - V1
      - Review of the lockout, read after it was built: over 20 mismatch seeds its release point
        spread by 12 mV a sigma, to a mean + 3 sigma of 1.614 V at ss_cold and 1.617 V at ss,
