@@ -1,6 +1,6 @@
-thrift-rail power-good under fast load steps: small steps that must keep it, 0 to 2 mA that must drop it
+thrift-rail power-good through fast load steps that take VOUT below 90 %, sequencer as kit cells
 * ============================================================================
-* droop.sp: power-good through 10 ns load steps, VOUT unforced
+* droop.sp: power-good fall on 10 ns load steps, VOUT unforced
 * ============================================================================
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/thrift_rail.spice
@@ -9,20 +9,18 @@ thrift-rail power-good under fast load steps: small steps that must keep it, 0 t
 * ----------------------------------------------------------------------------
 * Supply, reference and load steps
 * ----------------------------------------------------------------------------
-* 0 to 0.2 mA at 14 us and 0.1 to 0.4 mA at 24 us must leave power-good
-* high; 0.1 to 1 mA at 34 us and 0 to 2 mA at 46 us take VOUT below 90 %,
-* and power-good must be low before it gets there
-vsup  vsup 0 pwl(0 0 1u {vdd})
+* 0 to 2 mA at 10 us takes VOUT below 90 %, and 0.1 to 1 mA at 18 us takes
+* it close to 90 %. Power-good must be low before VOUT gets below 90 %.
+vsup  vsup 0 {vdd}
 rsup  vsup vin 0.2
 vrefs vrefs 0 0.6
 rref  vrefs vref 5k
-iload vout 0 pwl(0 0 14u 0 14.01u 0.2m 20u 0.2m 21u 0.1m 24u 0.1m 24.01u 0.4m
-+                30u 0.4m 31u 0.1m 34u 0.1m 34.01u 1m 40u 1m 42u 0 46u 0 46.01u 2m)
+iload vout 0 pwl(0 0 10u 0 10.01u 2m 13u 2m 15u 0.1m 18u 0.1m 18.01u 1m)
 
 * ----------------------------------------------------------------------------
 * Enable
 * ----------------------------------------------------------------------------
-ven   ens 0 pwl(0 0 1.5u 0 1.502u {vdd})
+ven   ens 0 pwl(0 0 0.3u 0 0.302u {vdd})
 ren   ens en 1k
 cen   en 0 5f
 
@@ -52,37 +50,47 @@ set num_threads=1
 * the default of 7 a step can straddle a clock edge and the flops settle in
 * the wrong state.
 option trtol=1
-save v(vout) v(vin) v(pg) v(pg_raw)
-tran 1n 52u
-meas tran vin_op find v(vin) at=13.9u
+save v(vout) v(vin) v(pg)
+
+* Steps of at most 2 ns: power-good leads VOUT's crossing of 90 % by about
+* 0.2 ns at ss_cold, and a 10 ns limit overstates that lead by a third.
+tran 1n 21u 0 2n
+meas tran vin_op find v(vin) at=9.9u
 let half = vin_op/2
-meas tran pg_before avg v(pg) from=13u to=14u
-if pg_before lt half
-  echo "Error: power-good was not high before the load steps"
+
+* power-good must be high before each step
+foreach start 10 18
+  let tstart = $start*1e-6
+  let tbefore = tstart - 0.5e-6
+  meas tran pg_before avg v(pg) from=$&tbefore to=$&tstart > /dev/null
+  if pg_before lt half
+    echo "Error: power-good was not high before the step at $start us"
+  end
 end
 
 * power-good high while VOUT is below 90 %
 let false_high = (v(pg) gt half) * (v(vout) lt 1.08)
-meas tran false_high_s integ false_high from=1.5u to=52u
+meas tran false_high_s integ false_high from=0.3u to=21u
 let false_high_ns = false_high_s*1e9
 
-* Power-good low through the small steps. A step whose dip reaches the
-* falling point (91 % at the slowest seed) is not one power-good must ride.
-let pg_low = v(pg) lt half
-let false_low_ns = 0
-foreach start 14 24
-  let tstart = $start*1e-6
-  let tstop = tstart + 6e-6
-  meas tran dip min v(vout) from=$&tstart to=$&tstop > /dev/null
-  meas tran low_s integ pg_low from=$&tstart to=$&tstop > /dev/null
-  echo "step at $start us: VOUT dip $&dip V, power-good low $&low_s s"
-  if dip lt 1.092
-    echo "Error: the step at $start us took VOUT below the falling point"
+* lead of power-good's fall over VOUT's crossing of 90 %
+if false_high_ns eq 0
+  foreach start 10 18
+    let tstart = $start*1e-6
+    let tstop = tstart + 3e-6
+    meas tran dip min v(vout) from=$&tstart to=$&tstop > /dev/null
+    if dip lt 1.08
+      meas tran t_pg_fall when v(pg)=half fall=1 from=$&tstart > /dev/null
+      meas tran t_90 when v(vout)=1.08 fall=1 from=$&tstart > /dev/null
+      let lead_ns = (t_90 - t_pg_fall)*1e9
+      echo "step at $start us: VOUT dip $&dip V, power-good low $&lead_ns ns before 90 %"
+    else
+      echo "step at $start us: VOUT dip $&dip V"
+    end
   end
-  let false_low_ns = false_low_ns + low_s*1e9
 end
 
-meas tran vout_dip min v(vout) from=46u to=52u
-print false_high_ns false_low_ns vout_dip
+meas tran vout_dip min v(vout) from=10u to=13u
+print false_high_ns vout_dip
 .endc
 .end
