@@ -5,6 +5,9 @@ thrift-rail power-good through fast load steps that take VOUT below 90 %, sequen
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/thrift_rail.spice
 .param vdd=1.8
+* KLU solves this deck about a third faster than the default solver. It breaks
+* .noise, so it stays out of the noise bench.
+.option klu
 
 * ----------------------------------------------------------------------------
 * Supply, reference and load steps

@@ -5,6 +5,9 @@ thrift-rail power-good: forced VOUT sweeps, fast fall and VIN brown-out
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/thrift_rail.spice
 .param vdd=1.8
+* KLU solves this deck about a tenth faster than the default solver. It breaks
+* .noise, so it stays out of the noise bench.
+.option klu
 
 * ----------------------------------------------------------------------------
 * Supply with a brown-out to 1.0 V at 37 us

@@ -16,7 +16,7 @@ signoff runs side by side.
 ## 1. Source of the figures
 
 No full `.ci/run` log has been made with the benches as they now stand. The figures below come
-from single runs of each bench at the revision that added this document:
+from single runs of each bench at the revision that last changed this document:
 
     signoff sim signoff/thrift_rail.toml BENCH --corner CORNER -j 1 --samples 0 --out DIR
     signoff sim signoff/thrift_rail.toml pg --corner tt -j 1 --samples 5 --out DIR
@@ -39,10 +39,10 @@ that a full sign-off makes, the CPU time of one run and the total.
 | bench | simulated | runs | CPU-s a run | CPU-min |
 |---|---|---|---|---|
 | pgcmp | 140 µs | 3 corners, 20 seeds at ss_cold, 3 for the fault lockout_divider | 61 | 26.3 |
-| pg | 49 µs | 3 corners, 20 seeds at each corner | 22 (tt), 23 (ss_cold), 26 (ff_hot) | 25.0 |
+| pg | 49 µs | 3 corners, 20 seeds at each corner | 19 (tt), 19 (ss_cold), 22 (ff_hot) | 21.2 |
 | pd | 40 µs, kit-cell sequencer | 3 corners | 480 | 24.0 |
 | modes | 290 µs | 3 corners × 2 loads | 197 (no load), 174 (1 mA) | 18.6 |
-| droop | 21 µs, kit-cell sequencer | 3 corners | 296 (tt), 262 (ss_cold), 285 (ff_hot) | 14.1 |
+| droop | 21 µs, kit-cell sequencer | 3 corners | 182 (tt), 212 (ss_cold), 230 (ff_hot) | 10.4 |
 | reg | 95 µs | 3 corners, 20 seeds at tt | 10 | 3.8 |
 | model | block decks and a 30 µs wake-up | 3 corners, 3 for the fault miller_area | 37 | 3.7 |
 | stb | 40 µs and two AC sweeps | 3 corners × 5 loads | 7.0 | 1.8 |
@@ -55,7 +55,7 @@ that a full sign-off makes, the CPU time of one run and the total.
 | ea | 30 µs | 3 corners | 3.9 | 0.2 |
 | psrr | 20 µs and an AC sweep | 3 corners | 3.7 | 0.2 |
 | iq | 30 µs | tt | 3.6 | 0.1 |
-| total | | 168 runs | | 122.3 |
+| total | | 168 runs | | 115 |
 
 The longest single run is the pd bench at 8.0 CPU-minutes. The pgcmp, pd and modes benches take
 69 CPU-minutes together, more than half of the total.
@@ -73,5 +73,5 @@ The table below lists the other stages of `.ci/run`.
 
 ## 4. Total
 
-The stages above add up to about 126 CPU-minutes. That leaves 24 CPU-minutes of the budget for
-further benches, or four benches at three corners and 2 CPU-minutes a run.
+The stages above add up to about 119 CPU-minutes. That leaves 31 CPU-minutes of the budget for
+further benches, or five benches at three corners and 2 CPU-minutes a run.
