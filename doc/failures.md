@@ -286,3 +286,76 @@ as it was.
 Within the quiescent-current limit and with the present amplifier, these changes leave the row out
 of reach. A different amplifier or output stage was not tried. The row stays on the pending list
 with its figure.
+
+## 36. Reference detector on a degenerated NMOS
+
+The first reference detector compared VREF with the Vgs of an NMOS carrying a bias-mirror current
+through a res_high_po degeneration. Over 20 seeds its threshold spread by 13 to 16 mV a sigma
+(0.511 to 0.577 V at ss_cold), because the bias current spreads by 9.5 % a sigma there and the
+resistor's drop scales with it, and it took 81 ns to fall at ss_cold, as the VREF step kicked its
+drain to -0.3 V through Cgd. The detector now compares VREF with a diode's Vgs through a PMOS pair
+made 4:1, whose built-in offset rises with temperature as the Vgs falls.
+
+## 37. Detector nets joined to the brown-out replica
+
+The detector's pair first used the nets `ra` and `rb`, which the brown-out replica legs of the same
+subcircuit already used. The subcircuit joined them silently, `hold` stayed high and `ref_ok`
+never rose. The detector's nets are now `refa` and `refb`.
+
+## 38. Detector second stage slow with VREF at 0 V
+
+With VREF at 0 V the detector pair's common source sits one Vsg above ground, so its output rises
+only to about 0.55 V. A 1/1 um nfet needed about that to trip, which took 86 ns at ff_hot. A short
+LVT nfet trips near 0.3 V, in 33 ns.
+
+## 39. Current limit acting at 2.27 mA
+
+The first current limit used a 1 um sense slice and a 1 um pull-up diode against 10 um fingers.
+The narrow slice carried 1.7 to 1.9 times its share of the current and the pull-up mirror gained
+7.7 instead of 20, so the short-circuit current came out 2.3 times the onset: the onset fell to
+2.27 mA at ss_cold, 1.62 V, while ff_hot reached 9.8 mA. The slice is now 5 um wide, the pull-up
+mirror has equal 2 um fingers, and a 2 uA reference against a 24:1 sink centres the limit.
+
+## 40. Spread of the limit's reference
+
+The limit's reference follows the bias current, which spreads by about 10 % a sigma at ss_cold, so
+over 20 seeds the onset runs from 2.93 to 4.40 mA there. The 24:1 ratio places the limit between
+the 2.5 mA floor and the 4 to 12 mA window, and the mean less 3 sigma of the 100 ohm short current
+is about 3.8 mA at ss_cold. The trimmed reference is the way to a tighter limit.
+
+## 41. Decks rerun outside their run folder
+
+A bench deck rerun by hand outside its signoff run folder lacks the run's `.spiceinit`
+(`ngbehavior=hsa`), and plain ngspice then gave a 0.1 ohm short current of 8.30 mA instead of
+7.09 mA at tt. Decks are rerun with the run's `spice/.spiceinit` beside them.
+
+## 42. Droop record from power-up
+
+The droop bench ran the kit-cell sequencer for 52 us at 1 ns steps from power-up, 16 to 19
+CPU-minutes a corner, above the budget's 10 minutes a run. It now starts with VIN up and a short
+wake, keeps only the steps that take VOUT below 90 % in one 21 us record with a 2 ns step limit
+and the KLU solver, and the small steps run in the ride bench through d_cosim.
+
+## 43. Droop step taken before the loop had settled
+
+A first short droop record placed the 0 to 2 mA step 1 us after a 1 mA to 0 ramp, before the loop
+had settled. It gave a dip to 0.889 V and a lead of 0.62 ns at tt, against 0.903 V and 1.27 ns
+from rest. The 0 to 2 mA step now comes first, from the settled no-load state.
+
+## 44. Step limit and the droop lead
+
+With a 10 ns step limit the droop bench gave power-good a lead of 0.28 ns over VOUT's crossing of
+90 % at ss_cold, against 0.21 ns at 1 ns. The limit is 2 ns, which gives 0.19 ns. The lead is thin
+at ss_cold, and the row holds it at 0 ns.
+
+## 45. Smallest circuit for the pg seeds
+
+The pg bench was cut to the blocks that set power-good, with and without the pass device, to save
+time on its 60 mismatch runs. It saved under 3 %, because the 10 MHz clock's edges set the number
+of steps. The whole macro stays, and the record was shortened instead.
+
+## 46. Ideal load current below ground
+
+The first beyond bench loaded VOUT with an ideal 1 mA current source. In a 0.3 us VIN dip below
+the lockout the loop is held off, and the source drove VOUT to -0.95 V. The load now turns
+resistive below 0.2 V.
