@@ -184,8 +184,8 @@ is listed in ``signoff/pending``.
        Power-good now rides 0 to 0.2 mA and 0.1 to 0.4 mA. A 0.1 to 1 mA step takes VOUT below
        90 %, so power-good must fall there, and it does before VOUT reaches 1.08 V on the 0 to
        2 mA step.
-     - droop bench with the sequencer as kit cells, rows pg_false_low_step and
-       pg_false_high_step.
+     - ride bench through d_cosim, row pg_false_low_step; droop bench with the sequencer as kit
+       cells, row pg_false_high_step.
    * - L7
      - At 1 and 2 mA the step is overdamped and the ringing check compares a bound, reading 0.
      - moderate
