@@ -5,7 +5,9 @@
 """Reads the values.csv that `signoff run` leaves for each configuration and
 prints the electrical characteristics as a Markdown table: each row with its
 limit, its worst figure at each corner and the source of the figure. With
---write, the table replaces the generated block of the datasheet."""
+--write, the table replaces the generated block of the datasheet. With
+--summary, it writes the README's short table instead: one line for each row
+of the specification, with its worst figure, the corner and the netlist."""
 
 import argparse
 import csv
@@ -59,6 +61,30 @@ def read_values(path):
             except ValueError:
                 fail(f"{path}: row {record['row']} has the value {record['value']!r}")
     return values
+
+
+def read_records(path):
+    """Every record of a values file as (row, where, value, netlist)."""
+    values = read_values(path)
+    records = defaultdict(list)
+    with path.open(newline="") as handle:
+        for record in csv.DictReader(handle):
+            records[record["row"]].append((record["where"], float(record["value"]),
+                                           record.get("netlist") or "not named"))
+    return values, records
+
+
+def worst_record(row, found):
+    """The record with the least margin to the row's limits."""
+    def margin(record):
+        value = record[1]
+        room = []
+        if "min" in row:
+            room.append(value - row["min"])
+        if "max" in row:
+            room.append(row["max"] - value)
+        return min(room)
+    return min(found, key=margin)
 
 
 def number(value):
@@ -123,6 +149,30 @@ def table(values, config):
     return lines
 
 
+def summary(records, config):
+    """The specification's own rows, those of the locked file that the configuration includes."""
+    path = ROOT / config
+    with path.open("rb") as handle:
+        include = tomllib.load(handle).get("include")
+    if not include:
+        fail(f"{config} includes no limits file")
+    lines = ["| row | limit | worst figure | where | netlist |", "|---|---|---|---|---|"]
+    for row in rows_of(include):
+        name = row["name"]
+        unit = f" {row.get('unit', '')}".rstrip()
+        stretch = ", stretch" if row.get("stretch") else ""
+        about = row.get("about", name).replace("|", "\\|").removesuffix(" (stretch)")
+        label = f"{about} ({name}{stretch})"
+        if not records.get(name):
+            lines.append(f"| {label} | {limit_text(row)} | not measured | | |")
+            continue
+        where, value, netlist = worst_record(row, records[name])
+        where = where.replace(" sample ", ", seed ")
+        lines.append(f"| {label} | {limit_text(row)} | {number(value)}{unit} | "
+                     f"{where} | {netlist} |")
+    return lines
+
+
 def write(datasheet, source, lines):
     if not datasheet.is_file():
         fail(f"no datasheet {datasheet}")
@@ -140,9 +190,15 @@ def main():
     parser.add_argument("values", type=Path, help="values.csv of signoff/thrift_rail.toml")
     parser.add_argument("--config", default="signoff/thrift_rail.toml")
     parser.add_argument("--write", type=Path, help="datasheet whose generated block is replaced")
+    parser.add_argument("--summary", action="store_true",
+                        help="the README's short table of the specification's rows")
     arguments = parser.parse_args()
 
-    lines = table(read_values(arguments.values), arguments.config)
+    values, records = read_records(arguments.values)
+    if arguments.summary:
+        lines = summary(records, arguments.config)
+    else:
+        lines = table(values, arguments.config)
     if arguments.write:
         try:
             source = arguments.values.resolve().relative_to(ROOT)

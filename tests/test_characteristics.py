@@ -79,3 +79,18 @@ def test_write_without_a_block_fails(tmp_path):
     done = subprocess.run([sys.executable, str(SCRIPT), str(values), "--write", str(sheet)],
                           capture_output=True, text=True, timeout=60)
     assert done.returncode != 0 and "generated block" in done.stderr
+
+
+def test_summary_picks_the_least_margin_in_both_orders(tmp_path):
+    values = tmp_path / "values.csv"
+    for first, second in (("58.0", "55.8"), ("55.8", "58.0")):
+        values.write_text(HEADER + f"pm,tt iload=0,{first},deg,extracted\n"
+                                   f"pm,ff_hot iload=0,{second},deg,extracted\n")
+        done = subprocess.run([sys.executable, str(SCRIPT), str(values), "--summary"],
+                              capture_output=True, text=True, timeout=60)
+        assert done.returncode == 0, done.stderr
+        pm = table_row(done.stdout, "pm")
+        where = "ff_hot iload=0" if second == "55.8" else "tt iload=0"
+        assert pm[2:5] == ["55.8 deg", where, "extracted"]
+    # only the specification's rows, not the project's
+    assert "pg_false_high_step" not in done.stdout
