@@ -5,6 +5,8 @@ thrift-rail power-down: enable low after a wake, sequencer as kit cells
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/thrift_rail.spice
 .param vdd=1.8
+* KLU solves this deck faster than the default solver, with the same figures
+.option klu
 .param iload=1m
 
 * ----------------------------------------------------------------------------

@@ -5,6 +5,8 @@ thrift-rail reference input: late and lost VREF with the sequencer running
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include ../cells/thrift_rail.spice
 .param vdd=1.8
+* KLU solves this deck faster than the default solver, with the same figures
+.option klu
 .param iload=0
 
 .param t_arrive = 31u

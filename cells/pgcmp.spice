@@ -101,11 +101,11 @@ xmrbi alive inn     rb  rb  sky130_fd_pr__pfet_01v8_lvt w=4 l=4 nf=1 ad=1.16 as=
 * same resistor width), with the W/L scaled by 0.5 and the resistor by 2.
 * Its balance current, half the core's, goes with the square of only 39 mV
 * of Vgs difference at -40 C, so the copy is long for matching and the
-* threshold sits at half the legs' current: at 0.65 one mismatch seed in 20
-* read a live comparator as dead at ss, -40 C. Its balance current then follows the bias core's
-* own over process and temperature instead of sitting at a fixed value, and
-* alive stays high only while leg b beats the degenerated 4x copy of leg a.
-* Rescale it if the bias core's unit or resistor changes.
+* threshold sits at half the legs' current, well clear of mismatch at
+* ss, -40 C. The balance current follows the bias core's own over process
+* and temperature, and alive stays high only while leg b beats the
+* degenerated 4x copy of leg a. Rescale it if the bias core's unit or
+* resistor changes.
 xmka  na    na      vss vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmkb1 alive na      ks  vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmkb2 alive na      ks  vss sky130_fd_pr__nfet_01v8 w=2 l=8 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
