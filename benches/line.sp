@@ -10,9 +10,9 @@ thrift-rail line transients: VIN steps of 1.62 to 1.98 V and back with 10 us, 4 
 * ----------------------------------------------------------------------------
 * Supply steps
 * ----------------------------------------------------------------------------
-* 20 us at 1.62 V to settle, then a pair of steps for each edge, with 15 us
-* plateaus so that VOUT settles before the next edge
-vsup  vsup 0 pwl(0 0 2u 1.62 20u 1.62 30u 1.98 45u 1.98 55u 1.62 70u 1.62
+* wake at the corner's supply, 5 us at 1.62 V to settle, then a pair of steps
+* for each edge, with 15 us plateaus so that VOUT settles before the next edge
+vsup  vsup 0 pwl(0 0 2u {vdd} 13u {vdd} 15u 1.62 20u 1.62 30u 1.98 45u 1.98 55u 1.62 70u 1.62
 +                74u 1.98 89u 1.98 93u 1.62 108u 1.62
 +                109u 1.98 124u 1.98 125u 1.62 140u 1.62
 +                140.1u 1.98 155u 1.98 155.1u 1.62 170u 1.62)
