@@ -209,8 +209,8 @@ is listed in ``signoff/pending``.
        done. The comparator draws 17.5 uA at tt and 24.0 uA at ff, 85 C, over its 10 uA, because
        it now carries the lockout (4.7 uA of divider and 1.5 uA) and a 6 uA tail for speed. The
        crossings sweep sets the kit's start-up lines.
-     - pgcmp bench at every corner (icc_ua, with the block alone); iq row at tt; the crossings
-       sweep.
+     - pgcmp bench (icc_ua, with the block alone, ``make pgcmp CORNER=...``); iq row at tt; the
+       crossings sweep.
    * - M1
      - tt, 1 mA, VREF at 0 V until 15 us and then ramping to 0.6 V: the lockout compares a VIN
        tap with VREF, so it reports VIN good, the loop follows 2 VREF and power-good rises with
