@@ -149,14 +149,23 @@ def table(values, config):
     return lines
 
 
-def summary(records, config):
+# what signoff's netlist column means in each configuration
+NETLISTS = {
+    "schematic": "schematic, drawn core extracted",
+    "layout": "drawn core extracted",
+}
+
+
+def summary_rows(records, config):
     """The specification's own rows, those of the locked file that the configuration includes."""
     path = ROOT / config
+    if not path.is_file():
+        fail(f"no configuration {path}")
     with path.open("rb") as handle:
         include = tomllib.load(handle).get("include")
     if not include:
         fail(f"{config} includes no limits file")
-    lines = ["| row | limit | worst figure | where | netlist |", "|---|---|---|---|---|"]
+    lines = []
     for row in rows_of(include):
         name = row["name"]
         unit = f" {row.get('unit', '')}".rstrip()
@@ -168,8 +177,17 @@ def summary(records, config):
             continue
         where, value, netlist = worst_record(row, records[name])
         where = where.replace(" sample ", ", seed ")
+        bench = row["figure"].split(".")[0]
+        netlist = SOURCES.get(bench, NETLISTS.get(netlist, netlist))
         lines.append(f"| {label} | {limit_text(row)} | {number(value)}{unit} | "
                      f"{where} | {netlist} |")
+    return lines
+
+
+def summary(pairs):
+    lines = ["| row | limit | worst figure | where | netlist |", "|---|---|---|---|---|"]
+    for records, config in pairs:
+        lines += summary_rows(records, config)
     return lines
 
 
@@ -192,11 +210,15 @@ def main():
     parser.add_argument("--write", type=Path, help="datasheet whose generated block is replaced")
     parser.add_argument("--summary", action="store_true",
                         help="the README's short table of the specification's rows")
+    parser.add_argument("--more", nargs=2, action="append", default=[], metavar=("VALUES", "CONFIG"),
+                        help="with --summary, the rows of one more configuration's run")
     arguments = parser.parse_args()
 
     values, records = read_records(arguments.values)
     if arguments.summary:
-        lines = summary(records, arguments.config)
+        pairs = [(records, arguments.config)]
+        pairs += [(read_records(Path(more))[1], config) for more, config in arguments.more]
+        lines = summary(pairs)
     else:
         lines = table(values, arguments.config)
     if arguments.write:
