@@ -281,14 +281,14 @@ xmqop  refo   ib      vin   vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.5
 xmqip  refob  refo    vin   vin  sky130_fd_pr__pfet_01v8 w=0.84 l=0.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmqin  refob  refo    vss   vss  sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
-* Hysteresis. Four stacked units, about 0.12 uA, are steered into refb while
+* Hysteresis. Four stacked long units, about 0.06 uA, are steered into refb while
 * VREF is present, so the pair must pull refa up against a larger sink
 * before refo falls. While refo is low the current is dumped to vss, as in
 * the power-good hysteresis.
-xmqh1  refh1  ib      vin   vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmqh2  refh2  ib      refh1 vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmqh3  refh3  ib      refh2 vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmqh4  refhs  ib      refh3 vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqh1  refh1  ib      vin   vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqh2  refh2  ib      refh1 vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqh3  refh3  ib      refh2 vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmqh4  refhs  ib      refh3 vin  sky130_fd_pr__pfet_01v8_lvt w=2 l=4 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmqhw  refb   refob   refhs vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmqhd  vss    refo    refhs vin  sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
