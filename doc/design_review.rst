@@ -218,11 +218,12 @@ is listed in ``signoff/pending``.
      - serious
      - A reference detector in ``pgcmp`` (``ref_ok``) compares VREF with the Vgs of a diode on
        the bias current plus the offset of a pair made 4:1, and holds the state machine's reset
-       like ``vin_ok``. Its threshold lies near 0.5 V with about 20 mV of hysteresis, and it falls
+       like ``vin_ok``. Its threshold lies near 0.5 V with about 13 mV of hysteresis, and it falls
        within 50 ns when VREF is lost.
      - refdet bench at every corner (rows ref_rise, ref_fall, ref_delay, ref_early) and over 20
        seeds at ss_cold and ff_hot (ref_rise_mm, ref_fall_mm); vref bench at 0 and 2 mA at every
-       corner (rows vref_pg_false_high, vref_peak).
+       corner (rows vref_pg_false_high, vref_peak); refdet at the six crossings of the crossings
+       sweep.
    * - M2
      - Static enables, VOUT shorted through 0.1 ohm: the gate falls to 6 to 10 mV, the pass device
        draws 52.8 mA at tt and 80.3 mA at ff_hot, and VOUT peaks at 1.72 and 1.96 V on release.

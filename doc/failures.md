@@ -359,3 +359,12 @@ of steps. The whole macro stays, and the record was shortened instead.
 The first beyond bench loaded VOUT with an ideal 1 mA current source. In a 0.3 us VIN dip below
 the lockout the loop is held off, and the source drove VOUT to -0.95 V. The load now turns
 resistive below 0.2 V.
+
+## 47. Reference detector's falling threshold at ff, 85 C, high resistors
+
+The crossings sweep found the detector's falling threshold at 0.448 V at ff, 85 C, 1.98 V with
+high resistors and capacitors, under the 0.45 V floor, while the three corners gave 0.47 to
+0.50 V. High resistors lower the bias current and with it the diode's Vgs, and the 20 mV of
+hysteresis took the falling point below the floor. The hysteresis current was halved by
+lengthening its four stacked units from 2 to 4 um, which raised every falling point by about
+8 mV and left the rising points as they were. The falling threshold there is now 0.456 V.
