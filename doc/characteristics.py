@@ -46,30 +46,24 @@ def rows_of(config):
     return included + data.get("spec", [])
 
 
-def read_values(path):
+def read_records(path):
+    """Every record of a values file as (where, value, netlist) under its row, and the values
+    grouped by row and corner."""
     if not path.is_file():
         fail(f"no values file {path}")
     values = defaultdict(lambda: defaultdict(list))
+    records = defaultdict(list)
     with path.open(newline="") as handle:
         reader = csv.DictReader(handle)
         if reader.fieldnames is None or not {"row", "where", "value"} <= set(reader.fieldnames):
             fail(f"{path} is not a values file of signoff")
         for record in reader:
-            corner = record["where"].split()[0]
             try:
-                values[record["row"]][corner].append(float(record["value"]))
+                value = float(record["value"])
             except ValueError:
                 fail(f"{path}: row {record['row']} has the value {record['value']!r}")
-    return values
-
-
-def read_records(path):
-    """Every record of a values file as (row, where, value, netlist)."""
-    values = read_values(path)
-    records = defaultdict(list)
-    with path.open(newline="") as handle:
-        for record in csv.DictReader(handle):
-            records[record["row"]].append((record["where"], float(record["value"]),
+            values[record["row"]][record["where"].split()[0]].append(value)
+            records[record["row"]].append((record["where"], value,
                                            record.get("netlist") or "not named"))
     return values, records
 
@@ -85,6 +79,12 @@ def worst_record(row, found):
             room.append(row["max"] - value)
         return min(room)
     return min(found, key=margin)
+
+
+def label_of(row):
+    about = row.get("about", row["name"]).replace("|", "\\|").removesuffix(" (stretch)")
+    stretch = ", stretch" if row.get("stretch") else ""
+    return f"{about} ({row['name']}{stretch})"
 
 
 def number(value):
@@ -137,11 +137,7 @@ def table(values, config):
             cells = ["not measured"] * len(CORNERS)
         else:
             cells = [worst_text(row, found.get(corner, [])) for corner in CORNERS]
-        about = row.get("about", name).replace("|", "\\|")
-        if about.endswith(" (stretch)"):
-            about = about[: -len(" (stretch)")]
-        stretch = ", stretch" if row.get("stretch") else ""
-        label = f"{about} ({name}{stretch})"
+        label = label_of(row)
         samples = f", {row['samples']} seeds" if "samples" in row else ""
         source = ROW_SOURCES.get(name, SOURCES.get(bench, TRANSISTORS))
         lines.append(f"| {label} | {limit_text(row)} | {' | '.join(cells)} | "
@@ -169,9 +165,7 @@ def summary_rows(records, config):
     for row in rows_of(include):
         name = row["name"]
         unit = f" {row.get('unit', '')}".rstrip()
-        stretch = ", stretch" if row.get("stretch") else ""
-        about = row.get("about", name).replace("|", "\\|").removesuffix(" (stretch)")
-        label = f"{about} ({name}{stretch})"
+        label = label_of(row)
         if not records.get(name):
             lines.append(f"| {label} | {limit_text(row)} | not measured | | |")
             continue
