@@ -6,7 +6,7 @@ PYTHON  ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),python3)
 CONFIG  := signoff/thrift_rail.toml
 CORNER  ?= tt
-BENCHES := wake stb load reg iq pd pg bias psrr noise pgcmp lockout refdet ea modes vref vref_slow droop ride edges line ilim short beyond
+BENCHES := wake stb load reg iq pd pg bias psrr noise pgcmp lockout refdet ea modes vref vref_slow droop slew ride edges line ilim short beyond
 
 .PHONY: all tools deps sequencer logic capacitor divider layout flow test signoff main crossings model-params duty seq plots $(BENCHES) clean
 
