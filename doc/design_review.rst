@@ -8,9 +8,9 @@ thrift-rail design review table
 The plan was reviewed before design work, and a second reading of the plan and the
 specification added three cases (S1 to S3). A review of the first landing added L1 to L9, each
 shown by a short run of the landed testbenches, and a review of the landed brief added M1 to
-M11, with N1 and N4 from a review of the plan beyond it. The table below gives each finding with its
-failing case, its severity, the fix that the design carries and the test or run that covers
-it. "Pending" names the part that will cover a finding once it is built, and every such part
+M11, with N1 and N4 from a review of the plan beyond it. A report on the landed macro added P2.
+The table below gives each finding with its failing case, its severity, the fix that the design
+carries and the test or run that covers it. "Pending" names the part that will cover a finding once it is built, and every such part
 is listed in ``signoff/pending``.
 
 .. list-table::
@@ -330,3 +330,9 @@ is listed in ``signoff/pending``.
      - The divider is at w = 0.69 um with its lengths scaled. Rz in ``miller`` is drawn at
        w = 1 um, which the kit's DRC accepts and LVS matches, and stays so.
      - pgcmp bench (thresholds measured again); drc and lvs of ``miller``.
+   * - P2
+     - ff_hot, no load: 1 nF that the load adds on VOUT leaves 23 degrees of phase margin, and no
+       condition bounded it.
+     - moderate
+     - The datasheet's operating conditions allow no added capacitance on VOUT.
+     - Reading.

@@ -70,8 +70,12 @@ The macro meets every figure of section 4 within the conditions below.
 | VREF | | 0.6 | | V |
 | VREF rise, 0 to 0.6 V | | | 10 | us |
 | load current | 0 | | 2 | mA |
+| capacitance added on VOUT by the load | | | 0 | pF |
 | ambient temperature | -40 | 27 | 85 | C |
 | clock | | 10 | | MHz |
+
+The stability figures hold for the macro's own 200 pF alone. Capacitance that the load adds on
+VOUT lowers the phase margin at light load and can take it below 45 degrees.
 
 The reference detector holds the loop off and power-good low while VREF is below a threshold of
 about 0.5 V that the bias block sets. It cannot tell a VREF just above that threshold from 0.6 V,
@@ -181,8 +185,9 @@ stay on the project's pending list, which CI prints, with their figures.
 ## 5. Stability
 
 The loop gain below is measured by the stb bench at each corner, with no load and at 2 mA, on the
-extracted core. The phase is unwrapped from its low-frequency value, so a margin is read at the
-first unity crossing without a jump of 360 degrees.
+extracted core, with no capacitance on VOUT beyond the macro's 200 pF. The phase is unwrapped
+from its low-frequency value, so a margin is read at the first unity crossing without a jump of
+360 degrees.
 
 ![Loop gain magnitude and unwrapped phase](figures/loop_gain.png)
 
