@@ -24,6 +24,17 @@ header = [
     "",
 ]
 
+# The comparator's pair and the droop capacitor load pgtap with about 0.8 pF
+# behind 7.4 kohm, so the tap lags a falling VOUT by about 6 ns. The
+# capacitor from VOUT cancels that lag and leads the tap by a few ns, which
+# power-good needs on falls just below the droop path's trip, and it removes
+# the same pole from the loop. Its bottom plate sits on vout.
+speedup = [
+    "",
+    "* 1.7 pF from vout: the tap leads a falling VOUT instead of lagging it",
+    "xcff pgtap vout sky130_fd_pr__cap_mim_m3_1 w=29.15 l=29.15",
+]
+
 
 def node(unit):
     """Net at the top of unit number `unit`, counted from vss."""
@@ -33,5 +44,5 @@ def node(unit):
 
 units = [f"xr{unit:<2d} {node(unit):<5s} {node(unit - 1):<5s} vss sky130_fd_pr__res_high_po w=5.73 l=18.0"
          for unit in range(UNITS, 0, -1)]
-lines = header + units + ["", ".ends div", ""]
+lines = header + units + speedup + ["", ".ends div", ""]
 pathlib.Path(__file__).with_name("div.spice").write_text("\n".join(lines))

@@ -28,8 +28,7 @@ xmo2  o2    en      vin vin sky130_fd_pr__pfet_01v8 w=0.42 l=0.5 nf=1 ad=0.122 a
 xmdio1 ib   ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmdio2 ib   ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* tail, 6 uA, sized for speed: the first stage must slew d2 some 600 mV
-* before the second stage flips, 100 mV/us falls at VOUT included
+* tail, 12 uA: the pair's gm sets the delay on slow falls of VOUT
 xmt1  cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt2  cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt3  cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -42,9 +41,32 @@ xmt9  cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=
 xmt10 cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt11 cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmt12 cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt13 cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt14 cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt15 cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt16 cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt17 cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt18 cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt19 cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt20 cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt21 cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt22 cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt23 cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmt24 cs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
-* second stage load, 0.5 uA
-xmgp  o2    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* second stage load, 6 uA, to slew o2 to the output gate within a few ns
+xmgp1 o2    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgp2 o2    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgp3 o2    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgp4 o2    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgp5 o2    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgp6 o2    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgp7 o2    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgp8 o2    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgp9 o2    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgp10 o2    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgp11 o2    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmgp12 o2    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * current limit reference for the pass block, 2 uA
 xmil1 ilim  ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -60,27 +82,39 @@ xmil4 ilim  ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=2 l=2 nf=1 ad=0.58 as=
 xmp   d1    inp     cs  cs  sky130_fd_pr__pfet_01v8_lvt w=40 l=3 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 xmn   d2    inn     cs  cs  sky130_fd_pr__pfet_01v8_lvt w=40 l=3 nf=2 ad=5.8 as=11.6 pd=40.58 ps=81.16
 
-* mirror load, three long units a side so its mismatch adds little to the offset
-xmla1 d1    d1      vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmla2 d1    d1      vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmla3 d1    d1      vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmlb1 d2    d1      vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmlb2 d2    d1      vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
-xmlb3 d2    d1      vss vss sky130_fd_pr__nfet_01v8 w=1.4 l=8 nf=1 ad=0.406 as=0.406 pd=3.38 ps=3.38
+* mirror load, three long units a side so its mismatch adds little to the offset;
+* each carries 2 uA at the pair's balance
+xmla1 d1    d1      vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmla2 d1    d1      vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmla3 d1    d1      vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmlb1 d2    d1      vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmlb2 d2    d1      vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
+xmlb3 d2    d1      vss vss sky130_fd_pr__nfet_01v8 w=2.8 l=8 nf=1 ad=0.812 as=0.812 pd=6.18 ps=6.18
 
 * second stage at the load's current density, so it trips with d2 at the level of d1
 * (shorter than a load unit to keep d2 light)
-xmg   o2    d2      vss vss sky130_fd_pr__nfet_01v8 w=0.47 l=5.3 nf=1 ad=0.136 as=0.136 pd=1.52 ps=1.52
+xmg   o2    d2      vss vss sky130_fd_pr__nfet_01v8 w=1.9 l=1.8 nf=1 ad=0.551 as=0.551 pd=4.38 ps=4.38
+
+* d2 clamp. While the output is high the pair's surplus runs from d2 into
+* d1 through a follower driven by o2, so d2 rests 65 to 150 mV above its
+* trip and d1 stays at its balance current. Without it d2 rests near cs with
+* xmn in triode and must slew some 0.35 V before the second stage flips.
+* The clamp is off before o2 reaches the output gate's threshold, so it
+* sets no offset. Its body sits on cs, which raises its threshold so that it
+* is nearly off there at ff, 85 C as well. A stronger xmg would hold o2 low
+* through the clamp with d1 and d2 joined, so xmg stays at the mirror's
+* density.
+xmcl  d1    o2      d2  cs  sky130_fd_pr__pfet_01v8_lvt w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
 * Hysteresis
 * ----------------------------------------------------------------------------
 
-* About 50 nA is steered into d2 while the output is high, which moves the
+* About 0.1 uA is steered into d2 while the output is high, which moves the
 * falling trip about 2 mV below the rising one. While the output is low the
 * current is dumped to vss instead, because a plain series switch left off
 * leaks into d2 at ff, 85 C and pulls the rising trip down.
-xmhs  hs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=4.5 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmhs  hs    ib      vin vin sky130_fd_pr__pfet_01v8_lvt w=0.84 l=4.5 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmhw  d2    o2      hs  vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 xmhd  vss   out     hs  vin sky130_fd_pr__pfet_01v8_lvt w=0.42 l=1 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
@@ -199,10 +233,11 @@ xmdo  drop   enb     vss   vss sky130_fd_pr__nfet_01v8 w=0.42 l=1 nf=1 ad=0.1218
 * Output
 * ----------------------------------------------------------------------------
 
-* out = not (o2 or hold or trip)
+* out = not (o2 or hold or trip); the LVT pull-down on o2 lowers the swing o2
+* needs from the clamp's release
 xmop1 no    hold    vin vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmop2 out   o2      no  vin sky130_fd_pr__pfet_01v8 w=1 l=0.5 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-xmon1 out   o2      vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmon1 out   o2      vss vss sky130_fd_pr__nfet_01v8_lvt w=0.84 l=0.15 nf=1 ad=0.244 as=0.244 pd=2.26 ps=2.26
 xmon2 out   hold    vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 nf=1 ad=0.122 as=0.122 pd=1.42 ps=1.42
 
 * Trip pull-down, ratioed against the pull-up pair instead of a third series

@@ -71,6 +71,7 @@ RUNS = [
     ("ea",    {}),
     ("bias",  {}),
     ("pgcmp", {}),
+    ("slew",  {}),
     ("lockout", {}),
     ("refdet", {}),
     ("ilim",  {}),

@@ -368,3 +368,40 @@ high resistors and capacitors, under the 0.45 V floor, while the three corners g
 hysteresis took the falling point below the floor. The hysteresis current was halved by
 lengthening its four stacked units from 2 to 4 um, which raised every falling point by about
 8 mV and left the rising points as they were. The falling threshold there is now 0.456 V.
+
+## 48. Power-good high below 90 % on falls of 0.5 to 2.7 V/us
+
+Load steps of 0 to 2 mA with 200 to 500 ns edges and VIN falls of 1.98 to 1.62 V in 200 to 400 ns
+take VOUT through 90 % at 0.5 to 2.7 V/us, and the slew bench found pg_raw high below 90 % for
+159 ns in all at tt, 125 ns at ff_hot and 90 ns at ss_cold, up to 38.5 ns in one event (tt, 200 ns
+VIN fall). The droop path trips only above about 1.25 V/us at ss_cold, 1.75 V/us at tt and
+2.75 V/us at ff_hot, and below that the level path decided late for three reasons. The tap lagged
+VOUT by about 6 ns behind its 0.8 pF load, VREF behind 10 kohm sagged by 3 to 6 mV as the
+amplifier's tail followed VOUT, and d2 rested near cs with xmn in triode, so it had to slew about
+0.35 V before a second stage on 0.5 uA flipped, 50 to 60 ns in all. The comparator now has a clamp
+from d2 into d1 driven by o2, a 12 uA tail with a mirror twice as wide, a 6 uA second stage and an
+LVT pull-down on o2 in the output gate, and 1.7 pF from VOUT to the tap makes the tap lead VOUT.
+pg_raw now falls at least 2.9 ns before VOUT reaches 1.08 V (ff_hot, 200 ns step), 8.6 ns at tt
+and 20.9 ns at ss_cold. The comparator draws 12 uA more at tt, the 18 new mirror units on ib
+delay the wake-up at ss_cold by 0.33 us, and the rising point at ff_hot moved up by 0.34 % of
+1.2 V, because the LVT clamp is barely off at the output gate's threshold there.
+
+## 49. Clamped comparator held high by its own clamp
+
+A trial with the clamp from d2 into d1 and a second stage of twice the mirror's density stayed
+high with VOUT at 83 % at tt. With o2 low the clamp conducts both ways, so it joined d1 and d2,
+and the stronger second stage kept o2 low at the mirror's balance. The second stage stays at the
+mirror's density, where the joined nodes leave o2 rising. At half the density it moved both
+thresholds up by 38 mV at the tap at ff_hot, where cs sits only 0.25 V above d1.
+
+## 50. Comparator trials not kept
+
+Each trial ran the slew bench or a comparator harness with the same events. The clamp into vss
+starved d1, whose mirror then lagged, and left pg_raw 5 ns late at tt. A regular pfet_01v8 clamp is
+off at the trip at every corner but left pg_raw 6 ns late at tt on a 1.5 V/us fall. An LVT clamp
+with its body on VIN kept the ff_hot thresholds within 1 mV of the landed comparator's but was
+1.6 ns slower there. A 16 uA tail gained nothing at ff_hot, a 20/6 pair was 4 ns slower, and an RC
+filter of 100 kohm and 2 pF on the comparator's VREF made it 2 ns later at ff_hot, because the
+pair's own common source then moved the filtered node. Tail and load units at l = 1, which would
+have spared the bias node 0.6 pF, carried 40 % more current at ff_hot and moved its thresholds by
+3 mV.
