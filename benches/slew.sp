@@ -13,8 +13,8 @@ thrift-rail power-good through load steps and VIN falls with 200 to 500 ns edges
 * Wake at the corner's supply, load steps at 12, 22, 32, 42 and 52 us, then
 * VIN lifted to 1.98 V in 5 us and dropped to 1.62 V in 200, 300 and 400 ns
 * at 70, 85 and 100 us. VIN sits behind 0.5 ohm and VREF behind 10 kohm,
-* twice the other benches' impedances, because VREF sags while the
-* amplifier's tail follows a falling VOUT.
+* above the other benches' 0.2 ohm and 5 kohm, because VREF sags while the
+* amplifier's tail follows a falling VOUT and the sag delays power-good.
 vsup  vsup 0 pwl(0 0 2u {vdd} 60u {vdd} 62u 1.62 63u 1.62 68u 1.98
 +                70u 1.98 70.2u 1.62 78u 1.62 83u 1.98
 +                85u 1.98 85.3u 1.62 93u 1.62 98u 1.98
