@@ -5,13 +5,13 @@ thrift-rail design review table
 1. Findings
 ===========
 
-The plan was reviewed before design work, and a second reading of the plan and the
-specification added three cases (S1 to S3). A review of the first landing added L1 to L9, each
-shown by a short run of the landed testbenches, and a review of the landed brief added M1 to
-M11, with N1 and N4 from a review of the plan beyond it. A report on the landed macro added P2.
-The table below gives each finding with its failing case, its severity, the fix that the design
-carries and the test or run that covers it. "Pending" names the part that will cover a finding once it is built, and every such part
-is listed in ``signoff/pending``.
+The plan was reviewed before design work, and a second reading of the plan and the specification
+added three cases (S1 to S3). A review of the first landing added L1 to L9, each shown by a
+short run of the landed testbenches, and a review of the landed brief added M1 to M11, with N1
+and N4 from a review of the plan beyond it. Reports on the landed macro added P1 and P2. The
+table below gives each finding with its failing case, its severity, the fix that the design
+carries and the test or run that covers it. "Pending" names the part that will cover a finding
+once it is built, and every such part is listed in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -56,9 +56,9 @@ is listed in ``signoff/pending``.
      - PG rising near 1.11 V with a wide spread falls at 1.081 V, and a 100 mV/us fall during
        a 200 ns delay reaches 1.06 V with PG high.
      - serious
-     - 26 divider units with the power-good tap at unit 14, 1.5 mV of hysteresis and 74 ns of
-       delay at 10 mV overdrive (pgcmp bench, tt), and a 6 uA pair tail so that the first stage
-       slews in time on a 100 mV/us fall.
+     - 26 divider units with the power-good tap at unit 14, 1.5 mV of hysteresis and 5.8 ns of
+       falling delay at 10 mV overdrive (pgcmp bench, tt), with a 12 uA pair tail and a clamped
+       first stage (P1).
      - pg_false_high and pg_false_high_mm (falls of 10 and 100 mV/us in the pg bench).
    * - R6
      - VOUT forced through 10 ohm cannot beat the fully-on pass device, so PG never falls.
@@ -175,7 +175,7 @@ is listed in ``signoff/pending``.
      - serious
      - The tap moved to 14 of 26 units. A tap centred at 92.5 % left the falling point 15 mV
        above 1.08 V, too close for the comparator on a 100 mV/us fall, so the rising point now
-       reads 93.7 to 93.8 % and at most 94.4 % over 20 seeds at each corner.
+       reads 93.8 to 93.9 % and at most 94.3 % over 20 seeds at each corner.
      - pg bench with 20 seeds at tt, ss_cold and ff_hot (rows pg_rise_mm and pg_false_high_mm).
    * - L6
      - A 0 to 0.2 mA step in 10 ns keeps VOUT at 93.8 % but drops power-good for 1.08 us.
@@ -206,9 +206,9 @@ is listed in ``signoff/pending``.
        the loop the amplifier draws 29.4 uA at tt and 41.4 uA at ff, 85 C, 1.4 uA over its budget,
        because its legs follow the bias core's constant-gm current, which rises by about 40 %
        there. Trimming the cascode bias legs would redraw the amplifier's bias row and was not
-       done. The comparator draws 17.5 uA at tt and 24.0 uA at ff, 85 C, over its 10 uA, because
-       it now carries the lockout (4.7 uA of divider and 1.5 uA) and a 6 uA tail for speed. The
-       crossings sweep sets the kit's start-up lines.
+       done. The comparator draws 32.3 uA at tt and 45.5 uA at ff, 85 C, over its 10 uA, because
+       it carries the lockout (4.7 uA of divider and 1.5 uA), a 12 uA tail and a 6 uA second
+       stage for speed (P1). The crossings sweep sets the kit's start-up lines.
      - pgcmp bench (icc_ua, with the block alone, ``make pgcmp CORNER=...``); iq row at tt; the
        crossings sweep.
    * - M1
@@ -287,8 +287,9 @@ is listed in ``signoff/pending``.
      - A 0 to 5 mA step in 1 us with power-good high left it high below 90 % for 19 ns (ff_hot)
        and 31 ns (tt).
      - moderate
-     - None required by a row, since the load is outside the rating. The datasheet states the
-       load and edge for which power-good is honest.
+     - None required by a row, since the load is outside the rating. The comparator of P1 now
+       keeps power-good low below 90 % there too, and the datasheet states the loads and edges
+       that were run.
      - beyond bench at every corner (figures only).
    * - M11
      - A 0.1 ohm short collapses 200 pF in well under a nanosecond, faster than any comparator.
@@ -330,6 +331,12 @@ is listed in ``signoff/pending``.
      - The divider is at w = 0.69 um with its lengths scaled. Rz in ``miller`` is drawn at
        w = 1 um, which the kit's DRC accepts and LVS matches, and stays so.
      - pgcmp bench (thresholds measured again); drc and lvs of ``miller``.
+   * - P1
+     - 0 to 2 mA in 400 ns, tt: VOUT crosses 90 % at 1.6 V/us, under the droop trip; pg_raw
+       falls 30.6 ns late.
+     - serious
+     - Clamped, faster comparator; 1.7 pF from VOUT to tap.
+     - slew bench, row pg_false_high_slew.
    * - P2
      - ff_hot, no load: 1 nF that the load adds on VOUT leaves 23 degrees of phase margin, and no
        condition bounded it.

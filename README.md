@@ -14,7 +14,7 @@ the build with one line that names it. The two commands are below (section 4 has
 | command | prints | time on 8 cores |
 |---|---|---|
 | `make main` | the wake bench at tt: VOUT settled at 1 mA and the wake-up time, met or missed | about 1 minute |
-| `.ci/run` | the stage times, the sign-off of both configurations ending in SIGNOFF PASS or OPEN, and the pending list | about 20 minutes |
+| `.ci/run` | the stage times, the sign-off of both configurations ending in SIGNOFF PASS or OPEN, and the pending list | about 26 minutes |
 
 ## 1. Block diagram
 
@@ -52,8 +52,8 @@ device limits the output current to 4 to 12 mA.
 | `ea` | `vin vss bias_en loop_en inp inn out ib` | folded cascode with a pfet_01v8_lvt pair |
 | `pass` | `vin vss gate vout loop_en ilim` | 560/0.25 um PMOS, current limit, gate clamp and VOUT pull-down |
 | `miller` | `vout gate vss` | 6.0 pF MIM in series with 15 kohm of res_high_po |
-| `div` | `vout pgtap fb vss` | 26 res_high_po units, fb at unit 13 and pgtap at unit 14 |
-| `pgcmp` | `vin vss bias_en inp inn out ib vin_ok ref_ok ilim` | power-good comparator with brown-out and droop pull-downs, VIN lockout, reference detector and the current limit's reference |
+| `div` | `vout pgtap fb vss` | 26 res_high_po units, fb at unit 13 and pgtap at unit 14, 1.7 pF from vout to pgtap |
+| `pgcmp` | `vin vss bias_en inp inn out ib vin_ok ref_ok ilim` | clamped power-good comparator with brown-out and droop pull-downs, VIN lockout, reference detector and the current limit's reference |
 | `cout` | `vout vss` | 110 MIM units of 30 x 30 um |
 | `thrift_rail` | `vin vss vref bias_en loop_en vout pg_raw bias_ok vin_ok ref_ok` | the macro's analog part, with the output capacitor and estimated wire loads |
 | `thrift_rail_seq` | `clk en bias_ok vin_ok ref_ok pg_raw`, `bias_en loop_en pg` | the sequencer, in SystemVerilog |
@@ -62,7 +62,7 @@ device limits the output current to 4 to 12 mA.
 
 The table gives each row of the specification with its limit and its worst figure, the least
 margin over every corner, load and seed that it runs at, from the sign-off run `signoff run
-signoff/thrift_rail.toml` of revision 4fa9030 as `.ci/run` ran it on a clean clone. The drawn
+signoff/thrift_rail.toml` of revision 9fc6a51 as `.ci/run` ran it on a clean clone. The drawn
 amplifier, bias and Miller network are simulated as extracted in every bench, and the netlist
 column names what the row judged. The corners are tt (1.8 V, 27 C), ss_cold (1.62 V, -40 C,
 high R and C) and ff_hot (1.98 V, 85 C, low R and C). The datasheet, `doc/datasheet.md`, is the
@@ -75,46 +75,47 @@ line transients, the cases beyond the rating, the drawn core, the sequencer and 
 |---|---|---|---|---|
 | VOUT settled at 1 mA after a wake-up of the whole circuit, logic running, typical corner (main_tt) | 1.164 to 1.236 V | 1.2 V | tt | schematic, drawn core extracted |
 | VOUT settled at 1 mA after a wake-up of the whole circuit, logic running (main) | 1.164 to 1.236 V | 1.2 V | ff_hot | schematic, drawn core extracted |
-| loop phase margin, external load 0 to 2 mA (pm) | at least 45 deg | 55.73 deg | ff_hot iload=0 | schematic, drawn core extracted |
-| loop gain margin, external load 0 to 2 mA (gm) | at least 10 dB | 12.37 dB | tt iload=2m | schematic, drawn core extracted |
-| phase margin from the ringing of a small load step, against the loop-gain reading (pm_ring) | at most 10 deg | 6.34 deg | ff_hot iload=200u | schematic, drawn core extracted |
-| loop phase margin, external load 0 to 2 mA (pm_stretch, stretch) | at least 55 deg | 55.73 deg | ff_hot iload=0 | schematic, drawn core extracted |
-| enable to VOUT within 2% of its settled value, 1 mA load (wake) | at most 10 us | 7.816 us | ss_cold | schematic, drawn core extracted |
-| VOUT undershoot for a 0.1 to 2 mA load step with 10 us edges (undershoot) | at most 300 mV | 13.98 mV | tt | schematic, drawn core extracted |
+| loop phase margin, external load 0 to 2 mA (pm) | at least 45 deg | 57.36 deg | ff_hot iload=0 | schematic, drawn core extracted |
+| loop gain margin, external load 0 to 2 mA (gm) | at least 10 dB | 13.75 dB | ss_cold iload=2m | schematic, drawn core extracted |
+| phase margin from the ringing of a small load step, against the loop-gain reading (pm_ring) | at most 10 deg | 7.52 deg | ff_hot iload=200u | schematic, drawn core extracted |
+| loop phase margin, external load 0 to 2 mA (pm_stretch, stretch) | at least 55 deg | 57.36 deg | ff_hot iload=0 | schematic, drawn core extracted |
+| enable to VOUT within 2% of its settled value, 1 mA load (wake) | at most 10 us | 8.148 us | ss_cold | schematic, drawn core extracted |
+| VOUT undershoot for a 0.1 to 2 mA load step with 10 us edges (undershoot) | at most 300 mV | 13.84 mV | tt | schematic, drawn core extracted |
 | worst \|VOUT - 1.2 V\| over VIN 1.62 to 1.98 V and load 0 to 2 mA (vout_acc) | at most 3 % | 0.01917 % | ff_hot | schematic, drawn core extracted |
 | the same over a fixed-seed mismatch run (vout_acc_mm) | at most 3 % | 0.5683 % | tt, seed 7 | schematic, drawn core extracted |
-| enabled quiescent current from VIN, no external load, divider included (iq) | at most 150 uA | 94.58 uA | tt | schematic, drawn core extracted |
-| power-down current from VIN with enable low (ipd) | at most 2 uA | 0.4027 uA | ff_hot | schematic, drawn core extracted |
-| VOUT pulled to ground with enable low (vout_off) | at most 10 mV | 0.0001352 mV | tt | schematic, drawn core extracted |
-| VOUT, as a share of 1.2 V, where power-good rises (pg_rise) | 90 to 95 % | 93.81 % | tt | schematic, drawn core extracted |
-| the same over a fixed-seed mismatch run (pg_rise_mm) | 90 to 95 % | 94.23 % | tt, seed 17 | schematic, drawn core extracted |
+| enabled quiescent current from VIN, no external load, divider included (iq) | at most 150 uA | 106.7 uA | tt | schematic, drawn core extracted |
+| power-down current from VIN with enable low (ipd) | at most 2 uA | 0.4238 uA | ff_hot | schematic, drawn core extracted |
+| VOUT pulled to ground with enable low (vout_off) | at most 10 mV | 0.0001279 mV | tt | schematic, drawn core extracted |
+| VOUT, as a share of 1.2 V, where power-good rises (pg_rise) | 90 to 95 % | 93.91 % | ff_hot | schematic, drawn core extracted |
+| the same over a fixed-seed mismatch run (pg_rise_mm) | 90 to 95 % | 94.15 % | tt, seed 11 | schematic, drawn core extracted |
 | time that power-good is high while VOUT is below 90% of 1.2 V (pg_false_high) | at most 0 ns | 0 ns | tt | schematic, drawn core extracted |
 | the same over a fixed-seed mismatch run (pg_false_high_mm) | at most 0 ns | 0 ns | tt, seed 1 | schematic, drawn core extracted |
-| bias enable to the beta-multiplier current within 5% of its final value, from a dead start (bias_start) | at most 2 us | 0.4097 us | tt | schematic, drawn core extracted |
-| PSRR at 100 kHz, 1 mA load (psrr, stretch) | at least 25 dB | 14.59 dB | ss_cold | schematic, drawn core extracted |
-| wake-up time of the model, parameterised from block runs at the same corner, against the transistors (model_wake) | at most 15 % | 3.57 % | ff_hot | model against transistors |
+| bias enable to the beta-multiplier current within 5% of its final value, from a dead start (bias_start) | at most 2 us | 0.4089 us | tt | schematic, drawn core extracted |
+| PSRR at 100 kHz, 1 mA load (psrr, stretch) | at least 25 dB | 14.6 dB | ss_cold | schematic, drawn core extracted |
+| wake-up time of the model, parameterised from block runs at the same corner, against the transistors (model_wake) | at most 15 % | 3.018 % | ff_hot | model against transistors |
 | failed checks of the self-checking bench around the model (seq_bench) | at most 0 | 0 | tt | RTL in Icarus |
 | outputs unknown after reset in Icarus (seq_reset) | at most 0 | 0 | tt | RTL in Icarus |
 | routing and DRC violations of the stock OpenROAD flow (flow_routed) | at most 0 | 0 | tt | routed netlist, OpenROAD |
 | worst setup slack at the slow and fast corners, 5% derate (flow_setup) | at least 0 ns | 77.5 ns | tt | routed netlist, OpenROAD |
 | worst hold slack at the slow and fast corners, 5% derate (flow_hold) | at least 0 ns | 0.158 ns | tt | routed netlist, OpenROAD |
-| loop phase margin, external load 0 to 2 mA, on extracted transistors (pm_extracted) | at least 45 deg | 55.73 deg | ff_hot iload=0 | drawn core extracted |
-| loop gain margin, external load 0 to 2 mA, on extracted transistors (gm_extracted) | at least 10 dB | 12.37 dB | tt iload=2m | drawn core extracted |
-| phase margin from the ringing of a small load step, against the loop-gain reading, on extracted transistors (pm_ring_extracted) | at most 10 deg | 6.34 deg | ff_hot iload=200u | drawn core extracted |
-| loop phase margin, external load 0 to 2 mA, on extracted transistors (pm_stretch_extracted, stretch) | at least 55 deg | 55.73 deg | ff_hot iload=0 | drawn core extracted |
-| bias enable to the beta-multiplier current within 5% of its final value, from a dead start, on extracted transistors (bias_start_extracted) | at most 2 us | 0.4097 us | tt | drawn core extracted |
+| loop phase margin, external load 0 to 2 mA, on extracted transistors (pm_extracted) | at least 45 deg | 57.36 deg | ff_hot iload=0 | drawn core extracted |
+| loop gain margin, external load 0 to 2 mA, on extracted transistors (gm_extracted) | at least 10 dB | 13.75 dB | ss_cold iload=2m | drawn core extracted |
+| phase margin from the ringing of a small load step, against the loop-gain reading, on extracted transistors (pm_ring_extracted) | at most 10 deg | 7.52 deg | ff_hot iload=200u | drawn core extracted |
+| loop phase margin, external load 0 to 2 mA, on extracted transistors (pm_stretch_extracted, stretch) | at least 55 deg | 57.36 deg | ff_hot iload=0 | drawn core extracted |
+| bias enable to the beta-multiplier current within 5% of its final value, from a dead start, on extracted transistors (bias_start_extracted) | at most 2 us | 0.4089 us | tt | drawn core extracted |
 
 <!-- characteristics: end -->
 
 ## 3. Status
 
-`.ci/run` on a clean clone of revision 4fa9030 ended with `signoff run signoff/thrift_rail.toml` in
+`.ci/run` on a clean clone of revision 9fc6a51 ended with `signoff run signoff/thrift_rail.toml` in
 SIGNOFF OPEN and `signoff run signoff/thrift_rail_core.toml` in SIGNOFF PASS. Every row of the
 specification is met but the stretch row psrr, which is out of reach within the quiescent-current
 limit after three recorded attempts. The project's own row vref_slow_pg_false_high is a listed
 miss: a reference that rises slowly through the detector's threshold, or rests just above it,
 leaves power-good high below 90 % until the trimmed reference's window closes it (datasheet,
-section 10). Both stand on the pending list with their figures.
+section 10). That run took 169 CPU-minutes, over the CI budget of 150 (CI time budget, section 4).
+All three stand on the pending list with their figures.
 
 `signoff` is the project's sign-off tool, and only a last line of SIGNOFF PASS is a sign-off.
 SIGNOFF OPEN means that every failing item stands on the pending list, `signoff/pending`, which

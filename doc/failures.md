@@ -374,17 +374,18 @@ lengthening its four stacked units from 2 to 4 um, which raised every falling po
 Load steps of 0 to 2 mA with 200 to 500 ns edges and VIN falls of 1.98 to 1.62 V in 200 to 400 ns
 take VOUT through 90 % at 0.5 to 2.7 V/us, and the slew bench found pg_raw high below 90 % for
 159 ns in all at tt, 125 ns at ff_hot and 90 ns at ss_cold, up to 38.5 ns in one event (tt, 200 ns
-VIN fall). The droop path trips only above about 1.25 V/us at ss_cold, 1.75 V/us at tt and
-2.75 V/us at ff_hot, and below that the level path decided late for three reasons. The tap lagged
+VIN fall). On ramps forced on VOUT the droop path tripped only above about 1.25 V/us at ss_cold,
+1.75 V/us at tt and 2.75 V/us at ff_hot, and below that the level path decided late for three reasons. The tap lagged
 VOUT by about 6 ns behind its 0.8 pF load, VREF behind 10 kohm sagged by 3 to 6 mV as the
 amplifier's tail followed VOUT, and d2 rested near cs with xmn in triode, so it had to slew about
 0.35 V before a second stage on 0.5 uA flipped, 50 to 60 ns in all. The comparator now has a clamp
 from d2 into d1 driven by o2, a 12 uA tail with a mirror twice as wide, a 6 uA second stage and an
 LVT pull-down on o2 in the output gate, and 1.7 pF from VOUT to the tap makes the tap lead VOUT.
 pg_raw now falls at least 2.9 ns before VOUT reaches 1.08 V (ff_hot, 200 ns step), 8.6 ns at tt
-and 20.9 ns at ss_cold. The comparator draws 12 uA more at tt, the 18 new mirror units on ib
-delay the wake-up at ss_cold by 0.33 us, and the rising point at ff_hot moved up by 0.34 % of
-1.2 V, because the LVT clamp is barely off at the output gate's threshold there.
+and 20.9 ns at ss_cold. The comparator draws 12 uA more at tt, the loop is released 3 clock
+cycles later at ss_cold, so the wake-up there grew by 0.33 us to 8.15 us, and the rising point at
+ff_hot moved up by 0.17 % of 1.2 V, because the clamp is barely off at the output gate's
+threshold there. With the clamp's body on d2 instead of cs that shift was 0.34 %.
 
 ## 49. Clamped comparator held high by its own clamp
 

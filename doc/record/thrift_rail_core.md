@@ -1,3 +1,3 @@
 # Record of thrift_rail_core
 
-Written by `doc/record.py` from the run folder of `.ci/run` on revision 4fa9030. `thrift_rail_core.values.csv` holds the rows' values as signoff wrote them, and `thrift_rail_core.figures.csv` every figure that a bench printed, for each run.
+Written by `doc/record.py` from the run folder of `.ci/run` on revision 9fc6a51. `thrift_rail_core.values.csv` holds the rows' values as signoff wrote them, and `thrift_rail_core.figures.csv` every figure that a bench printed, for each run.
